@@ -1,0 +1,36 @@
+# Build every view
+
+import argparse
+import pathlib
+import sys
+
+from akims.circuit import netlist
+from akims.layout.writer import write_gds
+from akims.primitives.cap_array import cap_array, cap_array_hold
+
+CELLS = {"cap_array": cap_array, "cap_array_hold": cap_array_hold}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the SPICE and GDS views of AKIMS cells.")
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown cells {unknown}; known: {sorted(CELLS)}")
+    out = pathlib.Path(args.out)
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    for name in args.cells or sorted(CELLS):
+        cell = CELLS[name]()
+        spice = out / "spice" / f"{name}.spice"
+        gds = out / "gds" / f"{name}.gds"
+        spice.write_text(netlist(cell))
+        write_gds(cell, gds)
+        print(f"built {name}: {spice} and {gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

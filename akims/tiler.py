@@ -1,0 +1,384 @@
+# Unit patterns, placement and straps
+
+import re
+from dataclasses import dataclass, field
+from fractions import Fraction
+
+DUMMY = "D"
+LABEL = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+
+
+class PatternError(ValueError):
+    pass
+
+
+@dataclass
+class Pattern:
+    rows: list                      # labels of each row, top row first as written
+    groups: dict                    # group name -> labels whose units count together
+    ratio: dict                     # group name -> units per group, up to a common factor
+    centroid_limit: Fraction = Fraction(0)
+
+    @property
+    def height(self):
+        return len(self.rows)
+
+    @property
+    def width(self):
+        return len(self.rows[0])
+
+    def row_text(self, index):
+        return f"row {index + 1} ({' '.join(self.rows[index])})"
+
+    def sites(self):
+        """Yield (label, column, row) with row 0 at the bottom."""
+        for index, row in enumerate(self.rows):
+            for column, label in enumerate(row):
+                yield label, column, self.height - 1 - index
+
+    def rows_holding(self, labels):
+        return [self.row_text(index) for index, row in enumerate(self.rows)
+                if any(label in labels for label in row)]
+
+
+def parse(text, groups, ratio, centroid_limit=0):
+    """Read a pattern from text, one row a line, and check it."""
+    if text is None or not str(text).strip():
+        raise PatternError("the pattern is empty")
+    if not groups:
+        raise PatternError("the pattern names no group of labels to match")
+    rows = [line.split() for line in str(text).strip().splitlines()]
+    for index, row in enumerate(rows):
+        if not row:
+            raise PatternError(f"row {index + 1} is empty")
+        for label in row:
+            if not LABEL.match(label):
+                raise PatternError(f"row {index + 1} ({' '.join(row)}): {label!r} is not a label")
+        if len(row) != len(rows[0]):
+            raise PatternError(
+                f"row {index + 1} ({' '.join(row)}) has {len(row)} sites and row 1 has {len(rows[0])}")
+    try:
+        limit = Fraction(str(centroid_limit))
+    except (ValueError, ZeroDivisionError):
+        raise PatternError(f"the centroid limit {centroid_limit!r} is not a number") from None
+    if limit < 0:
+        raise PatternError(f"the centroid limit {centroid_limit} is negative")
+    pattern = Pattern(rows, {name: tuple(labels) for name, labels in groups.items()}, dict(ratio), limit)
+    check(pattern)
+    return pattern
+
+
+def check(pattern):
+    check_ring(pattern)
+    check_groups(pattern)
+    check_counts(pattern)
+    check_centroid(pattern)
+
+
+def check_ring(pattern):
+    if pattern.height < 3 or pattern.width < 3:
+        raise PatternError(f"a pattern of {pattern.height} x {pattern.width} sites has no room for a dummy ring")
+    last = pattern.height - 1
+    for index, row in enumerate(pattern.rows):
+        edge = row if index in (0, last) else [row[0], row[-1]]
+        if any(label != DUMMY for label in edge):
+            raise PatternError(f"{pattern.row_text(index)}: the dummy ring is not closed")
+
+
+def check_groups(pattern):
+    placed = {label for label, _, _ in pattern.sites() if label != DUMMY}
+    owner = {}
+    for name, labels in pattern.groups.items():
+        if not labels:
+            raise PatternError(f"group {name} holds no label")
+        for label in labels:
+            if label == DUMMY:
+                raise PatternError(f"group {name} holds the dummy label {DUMMY}")
+            if label in owner:
+                raise PatternError(f"label {label} is in groups {owner[label]} and {name}")
+            if label not in placed:
+                raise PatternError(f"label {label} of group {name} has no site in the pattern")
+            owner[label] = name
+    for label in sorted(placed - set(owner)):
+        rows = ", ".join(pattern.rows_holding({label}))
+        raise PatternError(f"{rows}: label {label} is in no group")
+    if set(pattern.ratio) != set(pattern.groups):
+        raise PatternError(
+            f"the ratio names {sorted(pattern.ratio)} and the groups are {sorted(pattern.groups)}")
+    for name, share in pattern.ratio.items():
+        if not isinstance(share, int) or share < 1:
+            raise PatternError(f"group {name} has a ratio of {share!r}, not a whole number of units")
+
+
+def counts(pattern):
+    tally = {}
+    for label, _, _ in pattern.sites():
+        tally[label] = tally.get(label, 0) + 1
+    return tally
+
+
+def check_counts(pattern):
+    tally = counts(pattern)
+    for name, labels in pattern.groups.items():
+        first = tally[labels[0]]
+        for label in labels[1:]:
+            if tally[label] != first:
+                rows = ", ".join(pattern.rows_holding(set(labels)))
+                raise PatternError(
+                    f"{rows}: group {name} holds {first} x {labels[0]} and {tally[label]} x {label}")
+    names = list(pattern.groups)
+    reference = names[0]
+    reference_units = sum(tally[label] for label in pattern.groups[reference])
+    for name in names[1:]:
+        units = sum(tally[label] for label in pattern.groups[name])
+        if units * pattern.ratio[reference] != reference_units * pattern.ratio[name]:
+            rows = ", ".join(pattern.rows_holding(set(pattern.groups[name])))
+            raise PatternError(
+                f"{rows}: group {name} has {units} units and {reference} has {reference_units}, "
+                f"against the ratio {pattern.ratio[name]}:{pattern.ratio[reference]}")
+
+
+def centroid(pattern, labels):
+    points = [(column, row) for label, column, row in pattern.sites() if label in labels]
+    return (Fraction(sum(point[0] for point in points), len(points)),
+            Fraction(sum(point[1] for point in points), len(points)))
+
+
+def centroid_errors(pattern):
+    """Return each group's offset from the centroid of all active units, in sites."""
+    active = {label for labels in pattern.groups.values() for label in labels}
+    middle = centroid(pattern, active)
+    errors = {}
+    for name, labels in pattern.groups.items():
+        x, y = centroid(pattern, set(labels))
+        errors[name] = max(abs(x - middle[0]), abs(y - middle[1]))
+    return errors
+
+
+def check_centroid(pattern):
+    errors = centroid_errors(pattern)
+    worst = max(errors, key=lambda name: (errors[name], name))
+    if errors[worst] > pattern.centroid_limit:
+        rows = ", ".join(pattern.rows_holding(set(pattern.groups[worst])))
+        raise PatternError(
+            f"{rows}: group {worst} is {float(errors[worst]):g} pitch off the common centroid, "
+            f"over the limit of {float(pattern.centroid_limit):g} pitch")
+    return worst, errors[worst]
+
+
+# Placement and straps, in nm
+
+@dataclass
+class Unit:
+    """Edges of a unit relative to its origin, the lower left corner of its top plate."""
+    width: int
+    height: int
+    enclosure: int                  # bottom plate beyond the top plate
+
+
+@dataclass
+class Rules:
+    gap: int = 2000                 # top plate to top plate beside a dummy
+    clearance: int = 1500           # top plate to any unrelated met3
+    track: int = 400                # strap and tab width
+    lane: int = 800                 # strap pitch
+    cut: int = 200                  # via2 and via3
+    landing: int = 400              # via3 from met4 down to the start of a top tab
+    ring_gap: int = 1500            # bottom plate to the inner edge of the guard ring
+    ring_width: int = 500
+    exit: int = 1000                # strap end beyond the guard ring
+
+
+@dataclass
+class Site:
+    label: str
+    column: int
+    row: int
+    x: int
+    y: int
+
+
+@dataclass
+class Tab:
+    x: int
+    y0: int
+    y1: int
+
+
+@dataclass
+class Strap:
+    net: str
+    plate: str                      # "top" or "bottom"
+    side: str                       # "left" or "right", where the strap leaves the array
+    labels: tuple
+    tabs: list = field(default_factory=list)
+    zone: str = ""                  # "upper", "lower" or "mixed": the rows its units lie in
+    lane: int = -1
+    y: int = 0                      # lower edge of the strap
+    x0: int = 0
+    x1: int = 0
+
+
+@dataclass
+class Plan:
+    pattern: Pattern
+    unit: Unit
+    rules: Rules
+    sites: list
+    straps: list
+    column_x: list
+    row_y: list
+    channel: tuple                  # lowest and highest y of the strap channel
+    ring: tuple                     # outer box of the guard ring
+
+    def site(self, label):
+        return [site for site in self.sites if site.label == label]
+
+
+def tab_offsets(unit, rules):
+    """Return the x offsets of the tabs: top and bottom, and the pair a lower tab moves to on a clash."""
+    span = unit.width + 2 * unit.enclosure
+    step = span // 5 // 5 * 5
+    offsets = [-unit.enclosure + step * index - rules.track // 2 for index in range(1, 5)]
+    return {"top": offsets[0], "bottom": offsets[1]}, {"top": offsets[2], "bottom": offsets[3]}
+
+
+def plan(pattern, unit, nets, rules=None):
+    """Place the units and route one strap per net and plate.
+
+    nets maps each label to its (top net, bottom net). Labels that share a net share its strap.
+    """
+    rules = rules or Rules()
+    core_rows = pattern.height - 2
+    if core_rows not in (1, 2):
+        raise PatternError(f"the strap router serves cores of one or two rows, not {core_rows}")
+    missing = sorted({label for label, _, _ in pattern.sites() if label != DUMMY} - set(nets))
+    if missing:
+        raise PatternError(f"labels {missing} have no nets")
+
+    # Gather straps by net
+    straps = {}
+    for label, _, _ in pattern.sites():
+        if label == DUMMY:
+            continue
+        for plate, net in zip(("top", "bottom"), nets[label]):
+            strap = straps.setdefault((plate, net), Strap(net, plate, "", ()))
+            if label not in strap.labels:
+                strap.labels += (label,)
+    for plate, net in straps:
+        if plate == "top" and ("bottom", net) in straps:
+            raise PatternError(f"net {net} is on both plates")
+
+    # Choose the exit side nearest each strap's units, on a tie the side of its highest unit
+    middle = Fraction(pattern.width - 1, 2)
+    channel_row = 1
+    for strap in straps.values():
+        places = [(row, column) for label, column, row in pattern.sites() if label in strap.labels]
+        mean = Fraction(sum(column for _, column in places), len(places))
+        if mean == middle:
+            mean = max(places, key=lambda place: (place[0], -place[1]))[1]
+        strap.side = "left" if mean <= middle else "right"
+        rows = {row for row, _ in places}
+        strap.zone = "mixed" if len(rows) > 1 else ("upper" if channel_row + 1 in rows else "lower")
+
+    # Place columns and find the strap ends beyond the guard ring
+    pitch = unit.width + rules.gap
+    column_x = [column * pitch for column in range(pattern.width)]
+    left_plate = -unit.enclosure
+    right_plate = column_x[-1] + unit.width + unit.enclosure
+    left_end = left_plate - rules.ring_gap - rules.ring_width - rules.exit
+    right_end = right_plate + rules.ring_gap + rules.ring_width + rules.exit
+
+    # Give every unit a tab into the channel, mirrored above and below it
+    offsets, moved = tab_offsets(unit, rules)
+    for strap in straps.values():
+        for label, column, row in pattern.sites():
+            if label in strap.labels:
+                side = "upper" if row == channel_row + 1 else "lower"
+                strap.tabs.append((side, Tab(column_x[column] + offsets[strap.plate], 0, 0), column))
+        xs = [tab.x for _, tab, _ in strap.tabs]
+        if strap.side == "left":
+            strap.x0, strap.x1 = left_end, max(xs) + rules.track
+        else:
+            strap.x0, strap.x1 = min(xs), right_end
+
+    # Pack each zone's straps into lanes, counted from the zone's own edge
+    zones = {}
+    order = {"bottom": 0, "top": 1}
+    for zone in ("upper", "lower"):
+        members = sorted((strap for strap in straps.values() if strap.zone == zone),
+                         key=lambda strap: (order[strap.plate], strap.side, strap.net))
+        zones[zone] = pack(members, [], rules)
+    mixed = [strap for strap in straps.values() if strap.zone == "mixed"]
+    left = sorted((strap for strap in mixed if strap.side == "left"), key=lambda strap: (order[strap.plate], strap.net))
+    right = sorted((strap for strap in mixed if strap.side == "right"), key=lambda strap: (-order[strap.plate], strap.net))
+    lanes = pack(left, [], rules)
+    lanes.reverse()
+    lanes = pack(right, lanes, rules)
+    lanes.reverse()
+    stack = zones["lower"] + lanes + list(reversed(zones["upper"]))
+    for index, occupants in enumerate(stack):
+        for strap in occupants:
+            strap.lane = index
+
+    # Place rows around a channel sized for the lanes
+    landing = rules.clearance + rules.landing + rules.track
+    channel_height = 2 * landing + len(stack) * rules.lane - (rules.lane - rules.track)
+    row_y = [0]
+    for row in range(1, pattern.height):
+        gap = channel_height if row - 1 == channel_row else rules.gap
+        row_y.append(row_y[-1] + unit.height + gap)
+    lower_top = row_y[channel_row] + unit.height
+    upper_bottom = row_y[channel_row + 1]
+
+    # Run each tab from its unit to its lane
+    for strap in straps.values():
+        strap.y = lower_top + landing + strap.lane * rules.lane
+        for side, tab, _ in strap.tabs:
+            if side == "upper":
+                tab.y0, tab.y1 = upper_bottom, strap.y
+            else:
+                tab.y0, tab.y1 = lower_top, strap.y + rules.track
+
+    # Move a lower tab aside where it would run into an upper tab of another net
+    for strap in straps.values():
+        for side, tab, column in strap.tabs:
+            if side != "lower":
+                continue
+            for other in straps.values():
+                if other.net == strap.net or other.plate != strap.plate:
+                    continue
+                for other_side, other_tab, other_column in other.tabs:
+                    if other_side == "upper" and other_column == column and other_tab.y1 < tab.y1 + rules.lane:
+                        tab.x = column_x[column] + moved[strap.plate]
+        xs = [tab.x for _, tab, _ in strap.tabs]
+        if strap.side == "left":
+            strap.x1 = max(xs) + rules.track
+        else:
+            strap.x0 = min(xs)
+    clash = [(a.net, b.net) for a in straps.values() for b in straps.values()
+             if a.lane == b.lane and a.net < b.net and not (a.x1 + rules.lane <= b.x0 or b.x1 + rules.lane <= a.x0)]
+    if clash:
+        raise PatternError(f"straps {clash} overlap after their tabs moved aside")
+    for strap in straps.values():
+        strap.tabs = [(side, tab) for side, tab, _ in strap.tabs]
+
+    sites = [Site(label, column, row, column_x[column], row_y[row]) for label, column, row in pattern.sites()]
+    inner = (left_plate - rules.ring_gap, -unit.enclosure - rules.ring_gap,
+             right_plate + rules.ring_gap, row_y[-1] + unit.height + unit.enclosure + rules.ring_gap)
+    ring = (inner[0] - rules.ring_width, inner[1] - rules.ring_width,
+            inner[2] + rules.ring_width, inner[3] + rules.ring_width)
+    ordered = sorted(straps.values(), key=lambda strap: (strap.lane, strap.side, strap.net))
+    return Plan(pattern, unit, rules, sites, ordered, column_x, row_y, (lower_top, upper_bottom), ring)
+
+
+def pack(straps, lanes, rules):
+    """Put each strap in the first lane whose straps leave room beside it."""
+    for strap in straps:
+        for occupants in lanes:
+            if all(strap.x1 + rules.lane <= other.x0 or other.x1 + rules.lane <= strap.x0 for other in occupants):
+                occupants.append(strap)
+                break
+        else:
+            lanes.append([strap])
+    return lanes

@@ -1,0 +1,13 @@
+# Shared test fixtures
+
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def cases():
+    return CASES
