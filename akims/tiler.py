@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass, field
 from fractions import Fraction
 
+from akims import tech
+
 DUMMY = "D"
 LABEL = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 
@@ -176,13 +178,19 @@ class Unit:
     enclosure: int                  # bottom plate beyond the top plate
 
 
+def _um(rule):
+    return tech.nm(tech.RULES[rule])
+
+
 @dataclass
 class Rules:
-    gap: int = 2000                 # top plate to top plate beside a dummy
-    clearance: int = 1500           # top plate to any unrelated met3
-    track: int = 400                # strap and tab width
-    lane: int = 800                 # strap pitch
-    cut: int = 200                  # via2 and via3
+    # Neighbouring bottom plates apart by capm.2b, each plate capm.3 beyond its capm
+    gap: int = _um("capm.2b") + 2 * _um("capm.3")
+    # Unrelated met3 away from every capm (capm.11) and from every bottom plate (capm.2b)
+    clearance: int = max(_um("capm.11"), _um("capm.2b") + _um("capm.3"))
+    track: int = 400                # straps and tabs, over m3.1 and m4.1 to enclose their cuts
+    lane: int = 800                 # strap pitch, leaving m4.2 and m3.2 with margin
+    cut: int = _um("via3.1")        # via2.1a and via3.1 are both 0.2 um
     landing: int = 400              # via3 from met4 down to the start of a top tab
     ring_gap: int = 1500            # bottom plate to the inner edge of the guard ring
     ring_width: int = 500

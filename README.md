@@ -40,7 +40,7 @@ The Python packages that the plan names for later steps (numpy and scipy, for th
 
 The top plate (`capm`, reached through `via3` from `met4`) is always the summing-node side, and the bottom plate is `met3`. Dummies have both plates tied to VSS, and a p-tap guard ring around each array is tied to VSS. Top-plate straps and their ports are on `met4`, bottom-plate straps and their ports on `met2`, and VSS is labelled on the guard ring's `met1`.
 
-In the latest `signoff run signoff/dac.toml` both arrays pass DRC, LVS and extraction, with areas of 1,771 um² (`cap_array`) and 2,799 um² (`cap_array_hold`).
+In `signoff run signoff/dac.toml` on this version, both arrays pass DRC, LVS and extraction, with areas of 1,650 um² (`cap_array`) and 2,598 um² (`cap_array_hold`).
 
 ## Describing an array
 
@@ -62,7 +62,15 @@ cell = array("my_array", pattern, nets, ["TOPP", "TOPN", "C1P", "C2P", "C1N", "C
 
 Each label maps to its top-plate and bottom-plate nets. The tiler routes one strap per net and plate through a channel between the two core rows, so labels that share a net (C1P and C2P share TOPP) share a strap. The router serves cores of one or two rows.
 
-Note that the straps are packed so that the two labels of a matched pair see mirror-image wiring. In the latest extraction the wiring capacitance from TOPP to C1P equals that to C2P, and likewise for the N half and for CA against CB in the hold array.
+Note that the straps are packed so that the two labels of a matched pair see mirror-image wiring. In the extraction of the same run, the wiring capacitance from TOPP to C1P equals that to C2P (4.85 fF each, beside the 105.1 fF of the unit), and likewise for the N half and for CA against CB in the hold array.
+
+## Planted faults
+
+Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, added with the part that it tests. `signoff` applies its patch to a copy of the project, rebuilds, and requires the named check to fail. The faults that are not built yet stay in `signoff/pending`.
+
+| fault | patch | must fail |
+|---|---|---|
+| sampling-capacitor plates shorted | `tests/faults/plates_shorted.patch`: a met4 bar and a via3 join the top-plate and bottom-plate tabs of C1P, in the layout only | `lvs:cap_array` |
 
 ## Repository
 
@@ -75,5 +83,5 @@ Note that the straps are packed so that the two labels of a matched pair see mir
 | `akims/primitives/cap_array.py` | the two capacitor arrays |
 | `akims/measure.py` | ngspice runs for the tests |
 | `signoff/` | `dac.toml`, the locked `dac.limits.toml`, and `pending` |
-| `tests/` | pytest; `tests/cases/` holds inputs that the project writes |
+| `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted patches |
 | `doc/` | design review table |
