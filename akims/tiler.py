@@ -239,9 +239,6 @@ class Plan:
     channel: tuple                  # lowest and highest y of the strap channel
     ring: tuple                     # outer box of the guard ring
 
-    def site(self, label):
-        return [site for site in self.sites if site.label == label]
-
 
 def tab_offsets(unit, rules):
     """Return the x offsets of the tabs: top and bottom, and the pair a lower tab moves to on a clash."""
