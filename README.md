@@ -29,7 +29,7 @@ make test     # builds, runs pytest, runs signoff on signoff/dac.toml, prints si
 
 `signoff` decides whether a block is signed off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the case while the DAC is being built. The project writes no checks of its own for what `signoff` checks.
 
-The Python packages that the plan names for later steps (numpy and scipy, for the sizing script and the behavioural model) are not installed yet, because no module imports them so far.
+numpy and scipy, which the sizing script and the behavioural model will need, are not installed yet, because no module imports them so far.
 
 ## Cells
 
