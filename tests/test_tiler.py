@@ -5,9 +5,8 @@ from fractions import Fraction
 import pytest
 
 from akims import tiler
-from akims.primitives.cap_array import HOLD_PATTERN, STAGE_PATTERN
-
-STAGE_GROUPS = {"C1": ("C1P", "C1N"), "C2": ("C2P", "C2N")}
+from akims.primitives.cap_array import (HOLD_GROUPS, HOLD_NETS, HOLD_PATTERN, HOLD_RATIO, STAGE_GROUPS,
+                                        STAGE_NETS, STAGE_PATTERN, STAGE_RATIO)
 
 
 def refusal(text, groups, ratio, words, limit=0):
@@ -20,8 +19,7 @@ def refusal(text, groups, ratio, words, limit=0):
 def test_stage_and_hold_patterns_pass():
     stage = tiler.parse(STAGE_PATTERN, STAGE_GROUPS, {"C1": 1, "C2": 1})
     print(f"stage: {stage.height} x {stage.width} sites")
-    hold = tiler.parse(HOLD_PATTERN, {"CS": ("CSP", "CSN"), "CA": ("CAP", "CAN"), "CB": ("CBP", "CBN")},
-                       {"CS": 2, "CA": 1, "CB": 1})
+    hold = tiler.parse(HOLD_PATTERN, HOLD_GROUPS, HOLD_RATIO)
     print(f"hold: {hold.height} x {hold.width} sites")
     assert stage.height * stage.width == 16
     assert hold.height * hold.width == 24
@@ -42,8 +40,7 @@ def test_refuses_open_ring():
 
 def test_refuses_wrong_ratio():
     text = "D D D D D D\nD CSP CAP CBN CSN D\nD CSN CBP CAN CSP D\nD D D D D D"
-    groups = {"CS": ("CSP", "CSN"), "CA": ("CAP", "CAN"), "CB": ("CBP", "CBN")}
-    refusal(text, groups, {"CS": 1, "CA": 1, "CB": 1},
+    refusal(text, HOLD_GROUPS, {"CS": 1, "CA": 1, "CB": 1},
             "row 2 (D CSP CAP CBN CSN D), row 3 (D CSN CBP CAN CSP D): group CA has 2 units and CS has 4")
 
 
@@ -110,16 +107,13 @@ def test_several_units_per_label_share_one_strap():
 
 
 def stage_plan():
-    pattern = tiler.parse(STAGE_PATTERN, STAGE_GROUPS, {"C1": 1, "C2": 1})
-    nets = {"C1P": ("TOPP", "C1P"), "C2P": ("TOPP", "C2P"), "C1N": ("TOPN", "C1N"), "C2N": ("TOPN", "C2N")}
-    return tiler.plan(pattern, tiler.Unit(7100, 7100, 140), nets)
+    pattern = tiler.parse(STAGE_PATTERN, STAGE_GROUPS, STAGE_RATIO)
+    return tiler.plan(pattern, tiler.Unit(7100, 7100, 140), STAGE_NETS)
 
 
 def hold_plan():
-    groups = {"CS": ("CSP", "CSN"), "CA": ("CAP", "CAN"), "CB": ("CBP", "CBN")}
-    pattern = tiler.parse(HOLD_PATTERN, groups, {"CS": 2, "CA": 1, "CB": 1})
-    nets = {label: (f"{label}_TOP", f"{label}_BOTTOM") for labels in groups.values() for label in labels}
-    return tiler.plan(pattern, tiler.Unit(7100, 7100, 140), nets)
+    pattern = tiler.parse(HOLD_PATTERN, HOLD_GROUPS, HOLD_RATIO)
+    return tiler.plan(pattern, tiler.Unit(7100, 7100, 140), HOLD_NETS)
 
 
 def test_matched_pairs_get_mirrored_straps():

@@ -129,16 +129,21 @@ def tie_dummy(cell, plan, site):
         cell.add_shape(layer, box, "VSS")
 
 
+STAGE_GROUPS = {"C1": ("C1P", "C1N"), "C2": ("C2P", "C2N")}
+STAGE_RATIO = {"C1": 1, "C2": 1}
+STAGE_NETS = {"C1P": ("TOPP", "C1P"), "C2P": ("TOPP", "C2P"), "C1N": ("TOPN", "C1N"), "C2N": ("TOPN", "C2N")}
+
+HOLD_GROUPS = {"CS": ("CSP", "CSN"), "CA": ("CAP", "CAN"), "CB": ("CBP", "CBN")}
+HOLD_RATIO = {"CS": 2, "CA": 1, "CB": 1}
+HOLD_NETS = {label: (f"{label}_TOP", f"{label}_BOTTOM") for labels in HOLD_GROUPS.values() for label in labels}
+
+
 def cap_array():
-    pattern = tiler.parse(STAGE_PATTERN, {"C1": ("C1P", "C1N"), "C2": ("C2P", "C2N")}, {"C1": 1, "C2": 1})
-    nets = {"C1P": ("TOPP", "C1P"), "C2P": ("TOPP", "C2P"), "C1N": ("TOPN", "C1N"), "C2N": ("TOPN", "C2N")}
-    return array("cap_array", pattern, nets, ["TOPP", "TOPN", "C1P", "C2P", "C1N", "C2N", "VSS"])
+    pattern = tiler.parse(STAGE_PATTERN, STAGE_GROUPS, STAGE_RATIO)
+    return array("cap_array", pattern, STAGE_NETS, ["TOPP", "TOPN", "C1P", "C2P", "C1N", "C2N", "VSS"])
 
 
 def cap_array_hold():
-    groups = {"CS": ("CSP", "CSN"), "CA": ("CAP", "CAN"), "CB": ("CBP", "CBN")}
-    pattern = tiler.parse(HOLD_PATTERN, groups, {"CS": 2, "CA": 1, "CB": 1})
-    labels = [label for members in groups.values() for label in members]
-    nets = {label: (f"{label}_TOP", f"{label}_BOTTOM") for label in labels}
-    ports = [net for label in labels for net in nets[label]] + ["VSS"]
-    return array("cap_array_hold", pattern, nets, ports)
+    pattern = tiler.parse(HOLD_PATTERN, HOLD_GROUPS, HOLD_RATIO)
+    ports = [net for label in HOLD_NETS for net in HOLD_NETS[label]] + ["VSS"]
+    return array("cap_array_hold", pattern, HOLD_NETS, ports)
