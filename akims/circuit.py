@@ -5,6 +5,9 @@ from dataclasses import dataclass, field
 from akims import tech
 
 
+SUPPLIES = ("VDD", "VSS")
+
+
 class CircuitError(ValueError):
     pass
 
@@ -42,7 +45,7 @@ class Label:
 
 
 class Cell:
-    def __init__(self, name, ports, role=""):
+    def __init__(self, name, ports, role="", supplies=None):
         if not name or not name.replace("_", "").isalnum():
             raise CircuitError(f"cell name {name!r} is not a SPICE name")
         if len(set(ports)) != len(ports):
@@ -50,6 +53,10 @@ class Cell:
         self.name = name
         self.ports = list(ports)
         self.role = role
+        self.supplies = [port for port in self.ports if port in SUPPLIES] if supplies is None else list(supplies)
+        stray = [port for port in self.supplies if port not in self.ports]
+        if stray:
+            raise CircuitError(f"cell {name}: supplies {stray} are not ports")
         self.devices = []
         self.instances = []
         self.shapes = []
