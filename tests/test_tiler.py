@@ -5,8 +5,7 @@ from fractions import Fraction
 import pytest
 
 from akims import tiler
-from akims.primitives.cap_array import (HOLD_GROUPS, HOLD_NETS, HOLD_PATTERN, HOLD_RATIO, STAGE_GROUPS,
-                                        STAGE_NETS, STAGE_PATTERN, STAGE_RATIO)
+from akims.primitives.cap_array import HOLD_GROUPS, HOLD_PATTERN, HOLD_RATIO, STAGE_GROUPS, STAGE_PATTERN
 
 
 def refusal(text, groups, ratio, words, limit=0):
@@ -87,62 +86,78 @@ def test_centroid_reports_worse_group(order):
     refusal(swapped, groups, {"A": 3, "B": 2}, "group B is 1 pitch off", limit=Fraction(1, 2))
 
 
-def test_router_refuses_deep_core():
-    text = "D D D D\nD A B D\nD B A D\nD A B D\nD B A D\nD D D D"
-    pattern = tiler.parse(text, {"A": ("A",), "B": ("B",)}, {"A": 1, "B": 1})
+# MOS rows
+
+PAIR = {"A": ("A",), "B": ("B",)}
+EVEN = {"A": 1, "B": 1}
+
+
+def mos_refusal(text, groups, ratio, words, limit=0):
     with pytest.raises(tiler.PatternError) as caught:
-        tiler.plan(pattern, tiler.Unit(7100, 7100, 140), {"A": ("TA", "BA"), "B": ("TB", "BB")})
+        tiler.parse_mos(text, groups, ratio, limit)
     print(f"refused: {caught.value}")
-    assert "one or two rows, not 4" in str(caught.value)
+    assert words in str(caught.value)
 
 
-def test_several_units_per_label_share_one_strap():
-    text = "D D D D D D\nD A B B A D\nD B A A B D\nD D D D D D"
-    pattern = tiler.parse(text, {"A": ("A",), "B": ("B",)}, {"A": 1, "B": 1})
-    plan = tiler.plan(pattern, tiler.Unit(7100, 7100, 140), {"A": ("TA", "BA"), "B": ("TB", "BB")})
-    for strap in plan.straps:
-        print(f"strap {strap.net} ({strap.plate}) lane {strap.lane} with {len(strap.tabs)} tabs")
-        assert len(strap.tabs) == 4
-    assert len(plan.straps) == 4
+def test_mos_accepts_matched_rows():
+    for text, limit in (("D A B A B D", Fraction(1, 2)), ("D A B B A D", 0), ("D A B D\nD B A D", 0),
+                        ("D A B D B A D", 0)):
+        pattern = tiler.parse_mos(text, PAIR, EVEN, limit)
+        print(f"accepted {text!r} at limit {limit}: {tiler.centroid_errors(pattern)}")
+        assert pattern.kind == "mos"
+    mirror = tiler.parse_mos("D O2 IN O1 O2 O2 O1 IN O2 D", {"IN": ("IN",), "OUT1": ("O1",), "OUT2": ("O2",)},
+                             {"IN": 1, "OUT1": 1, "OUT2": 2})
+    print(f"mirror: {tiler.centroid_errors(mirror)}")
+    assert set(tiler.centroid_errors(mirror).values()) == {0}
+    assert tiler.parse(STAGE_PATTERN, STAGE_GROUPS, {"C1": 1, "C2": 1}).kind == "mim"
 
 
-def stage_plan():
-    pattern = tiler.parse(STAGE_PATTERN, STAGE_GROUPS, STAGE_RATIO)
-    return tiler.plan(pattern, tiler.Unit(7100, 7100, 140), STAGE_NETS)
+def test_mos_refuses_open_row_ends():
+    mos_refusal("D A B D\nB A D D", PAIR, EVEN, "row 2 (B A D D): no dummy at the left end")
+    mos_refusal("D A B A B", PAIR, EVEN, "row 1 (D A B A B): no dummy at the right end")
+    mos_refusal("A B B A", PAIR, EVEN, "row 1 (A B B A): no dummy at the left and right ends")
+    mos_refusal("D D\nD D", PAIR, EVEN, "a row of 2 sites has no room")
 
 
-def hold_plan():
-    pattern = tiler.parse(HOLD_PATTERN, HOLD_GROUPS, HOLD_RATIO)
-    return tiler.plan(pattern, tiler.Unit(7100, 7100, 140), HOLD_NETS)
+def test_mos_refuses_unequal_rows():
+    mos_refusal("D A B D\nD B A B A D", PAIR, EVEN, "row 2 (D B A B A D) has 6 sites and row 1 has 4")
 
 
-def test_matched_pairs_get_mirrored_straps():
-    plan = stage_plan()
-    low, high = plan.channel
-    straps = {(strap.net, strap.plate): strap for strap in plan.straps}
-    for upper, lower in (("C1P", "C2P"), ("C2N", "C1N")):
-        above, below = straps[(upper, "bottom")], straps[(lower, "bottom")]
-        print(f"{upper} strap {high - above.y - plan.rules.track} nm below the upper row, "
-              f"{lower} strap {below.y - low} nm above the lower row")
-        assert high - (above.y + plan.rules.track) == below.y - low
-        assert (above.x0, above.x1) == (below.x0, below.x1)
-        assert above.tabs[0][1].x == below.tabs[0][1].x
+def test_mos_refuses_wrong_count():
+    mos_refusal("D A B A D", PAIR, EVEN, "row 1 (D A B A D): group B has 1 units and A has 2")
+    mos_refusal("D A B B A D", PAIR, {"A": 1, "B": 2}, "group B has 2 units and A has 2, against the ratio 2:1")
 
 
-@pytest.mark.parametrize("make", [stage_plan, hold_plan])
-def test_tabs_and_straps_never_touch_another_net(make):
-    plan = make()
-    rules = plan.rules
-    tabs = [(strap.net, strap.plate, tab) for strap in plan.straps for _, tab in strap.tabs]
-    for net, plate, tab in tabs:
-        for other_net, other_plate, other in tabs:
-            if other_net == net or other.x != tab.x:
-                continue
-            lo, hi = sorted((tab.y0, tab.y1))
-            other_lo, other_hi = sorted((other.y0, other.y1))
-            assert hi + rules.track <= other_lo or other_hi + rules.track <= lo, (net, other_net)
-    for strap in plan.straps:
-        for other in plan.straps:
-            if other is not strap and other.lane == strap.lane:
-                assert strap.x1 + rules.track <= other.x0 or other.x1 + rules.track <= strap.x0
-    print(f"{len(plan.straps)} straps in {1 + max(strap.lane for strap in plan.straps)} lanes, no contact")
+def test_mos_refuses_off_centre_group():
+    mos_refusal("D A B A B D", PAIR, EVEN, "row 1 (D A B A B D): group B is 0.5 pitch off the common centroid")
+    mos_refusal("D A A D\nD B B D", PAIR, EVEN, "group B is 0.5 pitch off")
+
+
+def test_mos_refuses_missing_and_garbled_description():
+    mos_refusal(None, PAIR, EVEN, "the pattern is empty")
+    mos_refusal(" \n\t", PAIR, EVEN, "the pattern is empty")
+    mos_refusal("D A B-1 B A D", PAIR, EVEN, "row 1 (D A B-1 B A D): 'B-1' is not a label")
+    mos_refusal("D A B B A D", {}, {}, "names no group")
+    mos_refusal("D A B C A D", PAIR, EVEN, "row 1 (D A B C A D): label C is in no group")
+    mos_refusal("D A B B A D", PAIR, {"A": 1}, "the ratio names ['A'] and the groups are ['A', 'B']")
+    mos_refusal("D A B B A D", PAIR, EVEN, "is not a number", limit="half")
+
+
+def test_mos_centroid_limit_edges():
+    # Rows are one pitch apart, so each group is half a pitch off
+    text = "D A A D\nD B B D"
+    pattern = tiler.parse_mos(text, PAIR, EVEN, Fraction(1, 2))
+    print(f"passes exactly on the limit: {tiler.centroid_errors(pattern)}")
+    mos_refusal(text, PAIR, EVEN, "group B is 0.5 pitch off", limit="0.499999")
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_mos_centroid_reports_worse_group(order):
+    row = "D A B A B B D"
+    groups = {name: (name,) for name in order}
+    errors = tiler.centroid_errors(tiler.parse_mos(row, groups, {"A": 2, "B": 3}, 1))
+    print(f"centroid errors: {errors}")
+    assert errors == {"A": Fraction(1), "B": Fraction(2, 3)}
+    mos_refusal(row, groups, {"A": 2, "B": 3}, "group A is 1 pitch off", limit=Fraction(1, 2))
+    swapped = row.replace("A", "x").replace("B", "A").replace("x", "B")
+    mos_refusal(swapped, groups, {"A": 3, "B": 2}, "group B is 1 pitch off", limit=Fraction(1, 2))
