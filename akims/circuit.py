@@ -94,10 +94,27 @@ class Cell:
             if value < least:
                 raise CircuitError(
                     f"cell {self.name}: device {name} has {key} = {value} um, under the kit's least {least} um")
+        if "nf" in params:
+            self._check_fingers(name, kind, params)
         device = Device(name, kind, dict(nets), dict(params), origin, role)
         self.devices.append(device)
         self.nets.update(nets.values())
         return device
+
+    def _check_fingers(self, name, kind, params):
+        fingers, width = params["nf"], params["w"]
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise CircuitError(f"cell {self.name}: device {name} has nf = {fingers!r}, not a whole number of fingers")
+        finger = width / fingers
+        try:
+            tech.nm(finger)
+        except ValueError:
+            raise CircuitError(
+                f"cell {self.name}: device {name} has fingers of {finger:g} um, off the 5 nm grid") from None
+        least = tech.DEVICES[kind]["min"]["w"]
+        if finger < least:
+            raise CircuitError(
+                f"cell {self.name}: device {name} has fingers of {finger:g} um, under the kit's least {least} um")
 
     def add_instance(self, name, cell, nets, origin=(0, 0)):
         self._check_name(name)
@@ -129,8 +146,9 @@ class Cell:
 
     def check(self):
         used = self.connected()
+        tapped = {shape.net for shape in self.shapes if shape.layer == "tap"}
         for port in self.ports:
-            if port not in used:
+            if port not in used and not (port in self.supplies and port in tapped):
                 raise CircuitError(f"cell {self.name}: port {port} is connected to nothing")
 
     def hierarchy(self):

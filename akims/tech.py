@@ -6,8 +6,13 @@ DBU_UM = 0.001
 
 # GDS layer and datatype of each drawn layer
 LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
     "tap": (65, 44),
+    "poly": (66, 20),
+    "nsdm": (93, 44),
     "psdm": (94, 20),
+    "npc": (95, 20),
     "licon": (66, 44),
     "li1": (67, 20),
     "mcon": (67, 44),
@@ -72,9 +77,36 @@ RULES = {
     "li.5": 0.08,        # li1 enclosure of licon, two adjacent edges
     "licon.1": 0.17,     # licon size
     "licon.2": 0.17,     # licon spacing
+    "licon.4": 0.09,     # licon on diff to npc
+    "licon.5a": 0.04,    # diff enclosure of licon
+    "licon.5c": 0.06,    # diff enclosure of licon, one of two adjacent edges
     "licon.7": 0.12,     # tap enclosure of licon
+    "licon.8": 0.05,     # poly enclosure of licon
+    "licon.8a": 0.08,    # poly enclosure of licon, one of two adjacent edges
+    "licon.11": 0.055,   # licon on diff to gate
+    "licon.14": 0.19,    # licon on poly to diff
+    "licon.15": 0.1,     # npc enclosure of licon on poly
+    "li.6": 0.0561,      # li1 area, um2
+    "m1.6": 0.083,       # met1 area, um2
+    "poly.1a": 0.15,
+    "poly.2": 0.21,
+    "poly.4": 0.075,     # poly on field to diff
+    "poly.7": 0.25,      # diff beyond the gate
+    "poly.8": 0.13,      # poly beyond the diff
+    "npc.1": 0.27,
+    "npc.2": 0.27,
     "difftap.1": 0.15,   # tap width
+    "difftap.3": 0.27,   # diff and tap spacing
+    "difftap.8": 0.18,   # nwell enclosure of pdiff
+    "difftap.9": 0.34,   # ndiff to nwell
+    "difftap.10": 0.18,  # nwell enclosure of ntap
+    "difftap.11": 0.13,  # ptap to nwell
+    "nsd.5a": 0.125,     # nsdm enclosure of diff
+    "nsd.5b": 0.125,     # nsdm enclosure of tap
+    "psd.5a": 0.125,     # psdm enclosure of diff
     "psd.5b": 0.125,     # psdm enclosure of tap
+    "nwell.1": 0.84,
+    "nwell.2a": 1.27,
 }
 
 # Kit devices that a cell may hold, with their terminals and least sizes in um

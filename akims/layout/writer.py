@@ -3,16 +3,36 @@
 import klayout.db as db
 
 from akims import tech
-from akims.layout import mim
+from akims.layout import mim, mos
+
+
+def draw_mim(params):
+    return mim.unit_name(params["w"], params["l"]), mim.unit_shapes(params["w"], params["l"])
+
+
+def draw_mos(kind):
+    def drawer(params):
+        fingers = params.get("nf", 1)
+        size = (kind, params["w"] / fingers, params["l"], fingers)
+        return mos.cell_name(*size), mos.device_shapes(*size)
+    return drawer
+
+
+DRAWERS = {
+    "sky130_fd_pr__cap_mim_m3_1": draw_mim,
+    mos.NFET: draw_mos(mos.NFET),
+    mos.PFET: draw_mos(mos.PFET),
+}
 
 
 def device_cell(layout, device, cache):
-    if device.kind != "sky130_fd_pr__cap_mim_m3_1":
+    if device.kind not in DRAWERS:
         raise NotImplementedError(f"no layout generator for {device.kind} (device {device.name})")
-    key = (device.kind, device.params["w"], device.params["l"])
+    key = (device.kind, tuple(sorted(device.params.items())))
     if key not in cache:
-        cell = layout.create_cell(mim.unit_name(device.params["w"], device.params["l"]))
-        for layer, box in mim.unit_shapes(device.params["w"], device.params["l"]):
+        name, shapes = DRAWERS[device.kind](device.params)
+        cell = layout.create_cell(name)
+        for layer, box in shapes:
             cell.shapes(layer_index(layout, tech.LAYERS[layer])).insert(db.Box(*box))
         cache[key] = cell
     return cache[key]
