@@ -7,8 +7,15 @@ import sys
 from akims.circuit import netlist
 from akims.layout.writer import write_gds
 from akims.primitives.cap_array import cap_array, cap_array_hold
+from akims.primitives.mos_cells import diff_pair, mirror, tgate
 
-CELLS = {"cap_array": cap_array, "cap_array_hold": cap_array_hold}
+CELLS = {
+    "cap_array": cap_array,
+    "cap_array_hold": cap_array_hold,
+    "tgate": tgate,
+    "mirror": mirror,
+    "diff_pair": diff_pair,
+}
 
 
 def main(argv=None):

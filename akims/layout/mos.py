@@ -22,7 +22,7 @@ MCON_SPACE = _nm("ct.2")
 
 # Source and drain columns: a licon with licon.5c to the diff edge and to the gate
 SD = CUT + 2 * _nm("licon.5c")
-STRIP = MCON + 2 * _nm("m1.4")
+STRIP = 260                     # wide enough for a via1 with via.4a on both sides
 
 # Gate bar above the diffusion, its licons licon.14 clear of it
 BAR_GAP = 200
@@ -156,7 +156,7 @@ def device_shapes(kind, w_um, l_um, nf):
     shapes.append(("poly", (gate_low, bar_y, gate_high, bar_y + BAR)))
     cuts = gate_cuts(gate_low, gate_high, width + BAR_CUT)
     shapes += [("licon", cut) for cut in cuts]
-    li_bar = (cuts[0][0] - _nm("li.5"), cuts[0][1], cuts[-1][2] + _nm("li.5"), cuts[0][3])
+    li_bar = (gate_low - 30, cuts[0][1], gate_high + 30, cuts[0][3])
     shapes.append(("li1", li_bar))
     mcons = column_cuts(gate_low + 30, gate_high - 30, li_bar[1], li_bar[3], MCON, MCON_SPACE)
     shapes += [("mcon", cut) for cut in mcons]
