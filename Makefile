@@ -5,10 +5,10 @@ PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 export PDK_ROOT ?= /opt/pdk
 
 SOURCES := $(shell find akims -name '*.py')
-CELLS := cap_array cap_array_hold
+CELLS := cap_array cap_array_hold tgate mirror diff_pair
 VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/gds/$(cell).gds)
 
-.PHONY: all packages test-packages test signoff clean
+.PHONY: all packages test-packages test check-rings signoff clean
 
 all: packages $(VIEWS)
 
@@ -24,9 +24,14 @@ $(VIEWS) &: $(SOURCES)
 
 test: all test-packages
 	$(PYTHON) -m pytest -v -s tests
+	$(MAKE) check-rings
 	signoff run signoff/dac.toml
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
+
+# Check the guard ring of every ota and cap_array region
+check-rings: all
+	$(PYTHON) -m akims.checks.guard_ring --build build $(CELLS)
 
 signoff: all
 	signoff run signoff/dac.toml
