@@ -344,7 +344,10 @@ def plan_rows(rows, supplies, rules=None):
             y += rules.well_gap if (kind == mos.PFET) != (previous == mos.PFET) else rules.row_gap
         # Alternate the order of signal tracks from row to row, so matched nets share the lengths
         nets = {net for unit in row for net in column_nets(unit)}
-        below = sorted(nets & set(supplies)) + sorted(nets - set(supplies), reverse=bool(index % 2))
+        active = [set(column_nets(unit)) for unit in row if not unit.dummy]
+        common = (set.intersection(*active) if active else set()) - set(supplies)
+        rest = nets - set(supplies) - common
+        below = sorted(nets & set(supplies)) + sorted(common) + sorted(rest, reverse=bool(index % 2))
         above = sorted({unit.nets["g"] for unit in row if not unit.dummy}, reverse=bool(index % 2))
         base = y + len(below) * rules.pitch - (rules.pitch - rules.track) + rules.track_gap
         for offset, net in enumerate(below):
@@ -380,13 +383,19 @@ def plan_rows(rows, supplies, rules=None):
         inner = (left - rules.ring_gap, low - rules.ring_gap, right + rules.ring_gap, high + rules.ring_gap)
         ntap = (inner[0] - rules.ring_width, inner[1] - rules.ring_width,
                 inner[2] + rules.ring_width, inner[3] + rules.ring_width)
-    spine_start = (ntap[0] if ntap else left) - rules.spine_gap - rules.track
-    spines = {net: spine_start - position * rules.pitch for position, net in enumerate(spine_nets)}
+    # Put spines on alternate sides, so that neighbours in name order (INP and INN) mirror each other
+    spine_left = (ntap[0] if ntap else left) - rules.spine_gap - rules.track
+    spine_right = (ntap[2] if ntap else right) + rules.spine_gap
+    spines = {}
+    for position, net in enumerate(spine_nets):
+        slot = position // 2 * rules.pitch
+        spines[net] = spine_left - slot if position % 2 == 0 else spine_right + slot
 
     # Ring everything in the substrate
     extent = [left, bottom, right, top]
     if spines:
-        extent[0] = min(spines.values())
+        extent[0] = min(extent[0], min(spines.values()))
+        extent[2] = max(extent[2], max(spines.values()) + rules.track)
     if ntap:
         well = tech.nm(tech.RULES["difftap.10"]) + tech.nm(tech.RULES["difftap.11"])
         extent = [min(extent[0], ntap[0] - well), min(extent[1], ntap[1] - well),
