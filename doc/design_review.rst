@@ -2,13 +2,20 @@ Design review
 =============
 
 The table below follows the findings of the design review of the AKIMS plan.
-Findings 1 to 6 are serious and findings 7 to 13 are minor, and the AKIMS
-architecture now carries the fix for each of them. The project is at build
-step 1 of the AKIMS architecture (section Build order), which contains the
-circuit model, the netlister, the layout writer, the tiler and the MIM unit
-arrays ``cap_array`` and ``cap_array_hold`` through signoff in CI. Only
-findings 4 and 7 are covered by parts built now. For the other findings the
-table names the build step that will cover each one and the row of
+Findings 1 to 6 are serious and findings 7 to 13 are minor. Findings 14 to 19
+come from the second round of that review, on build steps 2 to 4, and the
+three cases R1 to R3 come from a later reading of the plan and the
+specification, in which nothing was simulated. The AKIMS architecture carries
+the fix for each of findings 1 to 19, and this table carries the rule for each
+of R1 to R3.
+
+The project is at build step 2 of the AKIMS architecture (section Build
+order). It contains the circuit model, the netlister, the layout writer, the
+tiler with MIM and MOS patterns, the MIM unit arrays ``cap_array`` and
+``cap_array_hold``, the MOS device, the transmission gate ``tgate``, the
+mirror ``mirror``, the differential pair ``diff_pair``, the tap rings and the
+closed guard-ring rule. For a finding that no part built so far covers, the
+table names the build step that will cover it and the row of
 ``signoff/pending`` that keeps it open until then. You can see the open rows
 at the end of a ``make test`` run, which prints that list.
 
@@ -186,3 +193,105 @@ at the end of a ``make test`` run, which prints that list.
      - Build step 6, encoders. The code sweep test will run every odd code
        from -255 to 255 through the RSD encoder and its residue check. Open
        as ``unbuilt:step:encoders``.
+   * - 14, end dummies that share a diffusion fail LVS
+     - A ``diff_pair`` end dummy with its gate on VDD beside the common
+       source is a pfet that ``signoff`` keeps in LVS, because its drain,
+       gate and source are not one net, so the layout has a device that the
+       schematic lacks.
+     - not graded
+     - A dummy takes the net of the diffusion that it shares for its drain,
+       gate and source, and it stays in the description, so both views
+       carry it and LVS drops it from both. A dummy between two units whose
+       facing diffusions are on different nets is refused.
+     - ``signoff run signoff/dac.toml`` passes LVS of ``diff_pair`` (8
+       devices, four of them dummies on S) and ``mirror`` (10 devices, two
+       dummies on VSS). The pytest cases ``test_netlist_matches_golden`` and
+       ``test_refuses_dummy_between_nets`` in ``tests/test_mos_layout.py``
+       hold the dummy nets and the refusal.
+   * - 15, gain boosting would hide the cascode fault
+     - With ideal 30 dB boosters the cascodes at L = 0.15 um still gave
+       79 dB against the 60 dB row, and a plain design with more than about
+       76 dB at mid-swing also lets the fault escape.
+     - not graded
+     - The OTA is a plain folded cascode, never boosted, sized for the least
+       current and area at the targets. An escape stays a listed miss.
+     - Build step 3, OTA sizing and schematics, with the
+       ``cascode_l_min`` fault. Open as ``unbuilt:step:ota_sizing`` and
+       ``unbuilt:fault:cascode_l_min``.
+   * - 16, offset figure blind to layout symmetry
+     - The ``ota_gain`` row runs without mismatch, so a lopsided layout
+       prints the same offset as a symmetric one.
+     - not graded
+     - The ``ota`` bench prints the capacitance balance of INP against INN
+       and of OUTP against OUTN, checked by adding 2 fF to either side. The
+       MOS rows already alternate their signal tracks from row to row and put
+       the spines of neighbouring nets on opposite sides.
+     - Build step 4, OTA layouts. Open as ``unbuilt:cell:ota_fc`` and
+       ``dac:spec:ota_gain``. In the extraction of ``diff_pair`` from the
+       ``signoff run`` of this version, DP carries 4.07 fF of wiring
+       capacitance and DN 4.09 fF, INP 4.21 fF and INN 4.52 fF.
+   * - 17, transmission-gate cross-check failed a correct gate
+     - Charging 1 pF from 0 V to 0.9 V sweeps the gate drive and gives a
+       time constant 3.4 times below the 4.06 kOhm measured at 0.9 V.
+     - not graded
+     - The cross-check uses a 10 mV step from a 0.9 V precharge into 1 pF.
+     - The pytest case in ``tests/test_mos_cells.py`` compares the DC
+       on-resistance of ``tgate`` at 0.9 V with the time constant of that
+       step, within 10 %, at tt.
+   * - 18, gm/Id tables without body bias
+     - A PMOS pair with its well on VDD needs 44 mV to 81 mV more VSG than
+       one with its well on its source, as large as the 50 mV refusal
+       margin.
+     - not graded
+     - The tables carry a source-to-body axis of 0, 0.2 and 0.4 V, and the
+       margin refusal is applied to the ngspice operating point of the
+       generated netlist.
+     - Build step 3, OTA sizing and schematics. Open as
+       ``unbuilt:step:ota_sizing``.
+   * - 19, slew of a minimum-current design too low
+     - A design sized for gain and bandwidth alone carried 2.5 uA in each
+       cascode leg, about 6 V/us on a rising output, so a 0.4 V step takes
+       most of the window.
+     - not graded
+     - The sizing script targets 0.4 V in 14 ns on each output, about
+       11 uA per leg at 0.39 pF.
+     - Build step 3, OTA sizing and schematics. Open as
+       ``unbuilt:step:ota_sizing``.
+   * - R1, INL gated without the circuit's own errors
+     - A sample whose behavioural INL is 0.45 LSB at code 65, with the
+       extracted pipeline 0.4 LSB further off the model at that code,
+       passes both ``inl`` and ``model_agreement`` at a real INL of about
+       0.85 LSB. Beyond the codes of the ``midscale`` bench no gating run
+       simulates the pipeline at transistor level.
+     - not graded
+     - The extracted-pipeline run covers codes spread over the whole range
+       to ±255 as well as the mid-scale and carry codes, and the ``inl``
+       bench adds its code-by-code deviation from the model to the transfer
+       of each sample before it takes INL and DNL.
+     - Build step 9, INL and mid-scale benches. The rule is written into
+       the open rows ``dac:spec:inl`` and ``dac:spec:model_agreement``.
+   * - R2, PSRR measured only where symmetry cancels it
+     - At mid-scale both outputs of every OTA sit near 0.9 V, so ripple on
+       VDD through the PMOS cascodes is common mode. At code +255 the
+       outputs sit at 1.3 V and 0.5 V, the two cascodes differ in
+       conductance, and the pipeline can reach about 40 dB against the
+       50 dB row while both PSRR rows pass at mid-scale.
+     - not graded
+     - The ``psrr`` bench holds codes +255 and -255 as well as mid-scale, at
+       every corner and mismatch sample, and reports the lowest figure.
+     - Build step 8, clock, bias and pipeline. The rule is written into the
+       open row ``dac:spec:psrr``.
+   * - R3, no CLK level assigned to phase 1
+     - The codes are aligned to internal phases that the user cannot see.
+       If the encoder takes phase 1 as CLK high and ``dac_clock`` makes it
+       while CLK is low, each sampling phase ends a few gate delays after
+       the edge that changes its code, so C2 starts towards the next
+       word's reference before the top plate opens, with a weight of
+       64 LSB at stage 8, while benches with another alignment pass.
+     - not graded
+     - Phase 1 is CLK high. Odd-stage codes change on the rising edge of
+       CLK and even-stage codes on its falling edge, and the pipeline
+       benches drive the codes from CLK in exactly that way.
+     - Build step 8, clock, bias and pipeline. The rule is written into the
+       open rows ``unbuilt:cell:dac_clock`` and
+       ``unbuilt:cell:dac_pipeline``.

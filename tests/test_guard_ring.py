@@ -160,3 +160,17 @@ def test_built_arrays_pass(tmp_path):
         for finding in findings:
             print(finding.line())
         assert findings and all(finding.passed for finding in findings)
+
+
+@pytest.mark.parametrize("tied", ["inner", "outer"])
+def test_nested_rings_report_the_tied_one(tied, tmp_path):
+    cell = block(f"nested_{tied}", label="")
+    outer = grow(OUTER, 3000)
+    for layer, box in ptap_ring(outer, WIDTH):
+        cell.add_shape(layer, box, "VSS")
+    ring = OUTER if tied == "inner" else outer
+    cell.add_label("VSS", "met1", (2000, ring[1], 2500, ring[1] + WIDTH))
+    findings = run(cell, tmp_path)
+    assert [finding.passed for finding in findings] == [True]
+    low = ring[0] // 1000
+    assert findings[0].text.startswith(f"p-tap ring ({low},{low};")

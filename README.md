@@ -10,7 +10,7 @@ On a fresh machine, from a clone of this repository:
 
 ```
 make          # installs missing Python packages and builds every view into build/
-make test     # builds, runs pytest, runs signoff on signoff/dac.toml, prints signoff/pending
+make test     # builds, runs pytest and the guard-ring rule, runs signoff on signoff/dac.toml, prints signoff/pending
 ```
 
 `bash .ci/run` does what CI does. It installs what it uses, names any missing tool, and calls `make test`.
@@ -21,7 +21,7 @@ make test     # builds, runs pytest, runs signoff on signoff/dac.toml, prints si
 |---|---|
 | Python 3.10 or later, with the `klayout` module | layout writer (`klayout.db`); `make` installs the module when it is missing |
 | pytest | the tests; `make test` installs it when it is missing |
-| ngspice 45 | capacitor values in the tests |
+| ngspice 45 | capacitor values, switch resistance and mirror currents in the tests |
 | Magic 8.3 and netgen | extraction and LVS, called by `signoff` |
 | KLayout | the kit's DRC deck, called by `signoff` |
 | `signoff` | the project's sign-off tool |
@@ -37,10 +37,15 @@ numpy and scipy, which the sizing script and the behavioural model will need, ar
 |---|---|---|
 | `cap_array` | the stage's C1 and C2 for both halves, one 7.1 um x 7.1 um unit each (105.1 fF), placed `C1P C2N` over `C2P C1N` inside a closed ring of 12 dummies | TOPP, TOPN (top plates of C1P with C2P, and of C1N with C2N), C1P, C2P, C1N, C2N (bottom plates), VSS |
 | `cap_array_hold` | the hold's CS (two units per half), CA and CB (one unit per half each), placed `CSP CAP CBN CSN` over `CSN CBP CAN CSP` inside a closed ring of 16 dummies | CSP_TOP, CSP_BOTTOM and likewise for CSN, CAP, CAN, CBP and CBN, VSS |
+| `tgate` | transmission gate, an nfet of 2 um and a pfet of 4 um (two fingers) at L 0.15 um in parallel from A to B, on while EN is high, with its own inverter for the pfet gate | A, B, EN, VDD, VSS |
+| `mirror` | 1:1:2 nfet mirror at L 1 um, two units of two 1 um fingers each for IN and OUT1 and four such units for OUT2, in the row `D O2 IN O1 O2 O2 O1 IN O2 D` | IN (the diode), OUT1, OUT2, VSS |
+| `diff_pair` | PMOS pair at L 0.5 um, two units of two 2 um fingers per side, placed `A B` over `B A` on a common source, with its n-well on VDD | INP, INN, DP (drain of the INP side), DN, S, VDD, VSS |
 
 The top plate (`capm`, reached through `via3` from `met4`) is always the summing-node side, and the bottom plate is `met3`. Dummies have both plates tied to VSS, and a p-tap guard ring around each array is tied to VSS. Top-plate straps and their ports are on `met4`, bottom-plate straps and their ports on `met2`, and VSS is labelled on the guard ring's `met1`.
 
-In `signoff run signoff/dac.toml` on this version, both arrays pass DRC, LVS and extraction, with areas of 1,650 um² (`cap_array`) and 2,598 um² (`cap_array_hold`).
+Every MOS cell sits in a closed p-tap ring tied to VSS, and its PMOS devices sit in an n-well inside a closed n-tap ring tied to VDD. A port is labelled on its `met1` spine where it has one, otherwise on its `met2` track, and VDD and VSS on their rings.
+
+In `signoff run signoff/dac.toml` on this version, every cell passes DRC, LVS and extraction. The areas are 1,650 um² (`cap_array`), 2,598 um² (`cap_array_hold`), 204 um² (`tgate`), 207 um² (`mirror`) and 261 um² (`diff_pair`).
 
 ## Describing an array
 
@@ -64,6 +69,31 @@ Each label maps to its top-plate and bottom-plate nets. The tiler routes one str
 
 Note that the straps are packed so that the two labels of a matched pair see mirror-image wiring. In the extraction of the same run, the wiring capacitance from TOPP to C1P equals that to C2P (4.85 fF each, beside the 105.1 fF of the unit), and likewise for the N half and for CA against CB in the hold array.
 
+## Describing MOS rows
+
+A MOS pattern has one line per row of units, top row first, and every row must begin and end with a dummy `D`. A unit is one device of one or more fingers, drawn with its source column first. Give units an even number of fingers, so that neighbouring units meet on a shared source diffusion. Groups, ratio and the centroid limit work as for the arrays, and the error names the offending row. Note that an interdigitated pair (`D A B A B D`) is half a pitch off the common centroid, so it needs `centroid_limit=0.5`, while `D A B B A D` passes at zero.
+
+```python
+from akims import placement, tiler
+from akims.layout.mos import PFET
+from akims.placement import MosUnit
+
+pattern = tiler.parse_mos("D A B D\nD B A D", {"P": ("A",), "N": ("B",)}, {"P": 1, "N": 1})
+units = {
+    "A": MosUnit("MA", PFET, 2.0, 0.5, 2, {"d": "DP", "g": "INP", "s": "S", "b": "VDD"}),
+    "B": MosUnit("MB", PFET, 2.0, 0.5, 2, {"d": "DN", "g": "INN", "s": "S", "b": "VDD"}),
+}
+rows = placement.rows_from_pattern(pattern, units)
+```
+
+`MosUnit` takes the width of one finger, the length and the finger count, all in um. Each unit becomes one device named after its label's stem (`MA1`, `MA2`), written to SPICE as `w` (all fingers together), `l` and `nf`, which is the form that LVS matches with no property error. A dummy takes the size of the unit beside it and has its drain, gate and source on the net of the diffusion that it shares, so both views carry it and LVS drops it.
+
+`placement.plan_rows` stacks the rows, bottom row first, and gives every row a `met2` track below it for each source and drain net and one above it for each gate net. A net with more than one track gets a `met1` spine beside the rows, and the spines alternate between the left and the right side in name order, so INP and INN, or DP and DN, are wired alike. The order of the signal tracks alternates from row to row for the same reason. `placement.draw_rows` then draws the devices, their columns and gate stubs, the tracks, the spines, the implants and the rings.
+
+## Guard-ring rule
+
+`make check-rings` runs `python3 -m akims.checks.guard_ring` on every built cell. For every placement of a cell of role `ota` or `cap_array`, it requires a closed ring of tap, with no gap, around the cell's devices, connected through `licon`, `li1`, `mcon` and the metal stack to a supply port labelled in the top cell. It prints one line for each region, with the ring it found and the port it is tied to, and it fails when a region has no such ring, or when a GDS or a cell description is missing or unreadable. Extraction cannot see coupling from digital logic, so this rule is a geometry check.
+
 ## Planted faults
 
 Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, added with the part that it tests. `signoff` applies its patch to a copy of the project, rebuilds, and requires the named check to fail. The faults that are not built yet stay in `signoff/pending`.
@@ -71,6 +101,7 @@ Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, ad
 | fault | patch | must fail |
 |---|---|---|
 | sampling-capacitor plates shorted | `tests/faults/plates_shorted.patch`: a met4 bar and a via3 join the top-plate and bottom-plate tabs of C1P, in the layout only | `lvs:cap_array` |
+| guard ring removed | `tests/faults/guard_ring_removed.patch`: the p-tap ring of `cap_array` is left out | `make check-rings`, which prints "no closed tap ring around the devices" |
 
 ## Repository
 
@@ -78,9 +109,11 @@ Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, ad
 |---|---|
 | `akims/circuit.py` | cells, devices, instances and the netlister |
 | `akims/tech.py` | SKY130 layers, grid and the rules drawn to, named as in the kit's rule decks |
-| `akims/layout/` | MIM unit, guard ring, via arrays and the GDS writer |
-| `akims/tiler.py` | patterns, their checks, placement and strap routing |
-| `akims/primitives/cap_array.py` | the two capacitor arrays |
+| `akims/layout/` | MIM unit, MOS device, tap rings, via arrays and the GDS writer, which picks the drawer by device kind |
+| `akims/tiler.py` | MIM and MOS patterns and their checks |
+| `akims/placement.py` | placement and strap routing of MIM arrays, placement and track routing of MOS rows |
+| `akims/primitives/` | the capacitor arrays (`cap_array.py`), and the transmission gate, mirror and differential pair (`mos_cells.py`) |
+| `akims/checks/guard_ring.py` | the closed guard-ring rule |
 | `akims/measure.py` | ngspice runs for the tests |
 | `signoff/` | `dac.toml`, the locked `dac.limits.toml`, and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted patches |
