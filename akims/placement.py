@@ -1,9 +1,10 @@
-# MIM placement and straps, in nm
+# Placement and routing of MIM arrays and MOS rows, in nm
 
 from dataclasses import dataclass, field
 from fractions import Fraction
 
 from akims import tech
+from akims.layout import mos, ring
 from akims.tiler import DUMMY, Pattern, PatternError
 
 
@@ -282,13 +283,11 @@ def column_nets(unit):
 
 
 def unit_geometry(unit):
-    from akims.layout import mos
     return mos.geometry(unit.kind, unit.width, unit.length, unit.fingers)
 
 
 def place_row(units, rules):
     """Return the x of each unit's diffusion, sharing the end column of neighbours on one net."""
-    from akims.layout import mos
     xs = []
     for index, unit in enumerate(units):
         if index == 0:
@@ -316,7 +315,6 @@ def plan_rows(rows, supplies, rules=None):
     supplies maps a ring's net to "ptap" or "ntap". Rows are drawn bottom first, and every
     row holds one kind of device. Nets with more than one track are joined by a spine.
     """
-    from akims.layout import mos
     rules = rules or MosRules()
     if not rows or not all(rows):
         raise PatternError("a MOS layout needs at least one row, and no row may be empty")
@@ -362,7 +360,7 @@ def plan_rows(rows, supplies, rules=None):
         y = max(top, base + tallest)
         previous = kind
 
-    # Join every net that has several tracks with a spine left of the rows
+    # Find the nets that need a spine to join their tracks
     counts = {}
     for track in tracks:
         counts[track.net] = counts.get(track.net, 0) + 1
@@ -383,6 +381,7 @@ def plan_rows(rows, supplies, rules=None):
         inner = (left - rules.ring_gap, low - rules.ring_gap, right + rules.ring_gap, high + rules.ring_gap)
         ntap = (inner[0] - rules.ring_width, inner[1] - rules.ring_width,
                 inner[2] + rules.ring_width, inner[3] + rules.ring_width)
+
     # Put spines on alternate sides, so that neighbours in name order (INP and INN) mirror each other
     spine_left = (ntap[0] if ntap else left) - rules.spine_gap - rules.track
     spine_right = (ntap[2] if ntap else right) + rules.spine_gap
@@ -409,7 +408,6 @@ def plan_rows(rows, supplies, rules=None):
 
 def draw_rows(cell, plan, supplies):
     """Add the planned units, their routing, the rings and the port labels to a cell."""
-    from akims.layout import mos, ring
     rules = plan.rules
     half, cut = rules.track // 2, rules.via
     lookup = {(track.row, track.side, track.net): track for track in plan.tracks}
@@ -491,7 +489,6 @@ def draw_rows(cell, plan, supplies):
 
 def tie_dummy(cell, unit, shape, origin, free_left):
     """Join a one-finger dummy's gate to its free column, which its own track ties to the shared net."""
-    from akims.layout import mos
     if unit.fingers != 1:
         raise PatternError(f"dummy {unit.name} has {unit.fingers} fingers; a dummy is one finger")
     x0, y0 = origin
