@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from akims import tech
-from akims.layout.shapes import grow
+from akims.layout.shapes import cuts as array, grow
 
 R = tech.RULES
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -59,30 +59,6 @@ class Geometry:
         return (x - STRIP // 2, self.strip_y[0], x + STRIP // 2, self.strip_y[1])
 
 
-def column_cuts(x0, x1, y0, y1, size, space):
-    """Return a single column or row of square cuts centred in a box, as many as fit."""
-    along_x = x1 - x0 > y1 - y0
-    span = (x1 - x0) if along_x else (y1 - y0)
-    count = max(1, (span - size) // (size + space) + 1)
-    used = count * size + (count - 1) * space
-    if used > span:
-        raise ValueError(f"a {size} nm cut does not fit in {span} nm")
-    start = (x0 if along_x else y0) + (span - used) // 2
-    start -= start % tech.GRID_NM
-    boxes = []
-    for index in range(count):
-        low = start + index * (size + space)
-        if along_x:
-            middle = (y0 + y1) // 2 - size // 2
-            middle -= middle % tech.GRID_NM
-            boxes.append((low, middle, low + size, middle + size))
-        else:
-            middle = (x0 + x1) // 2 - size // 2
-            middle -= middle % tech.GRID_NM
-            boxes.append((middle, low, middle + size, low + size))
-    return boxes
-
-
 def geometry(kind, w_um, l_um, nf):
     if kind not in KINDS:
         raise ValueError(f"{kind} is not a MOS device")
@@ -90,7 +66,7 @@ def geometry(kind, w_um, l_um, nf):
         raise ValueError(f"a device needs a whole number of fingers, not {nf}")
     width, length = tech.nm(w_um), tech.nm(l_um)
     columns = [index * (length + SD) + SD // 2 for index in range(nf + 1)]
-    cuts = column_cuts(0, SD, _nm("licon.5c"), width - _nm("licon.5c"), CUT, CUT_SPACE)
+    cuts = array((0, _nm("licon.5c"), SD, width - _nm("licon.5c")), CUT, CUT_SPACE, 0)
     low = min(0, cuts[0][1] - _nm("li.5"))
     high = max(width, cuts[-1][3] + _nm("li.5"))
     bar_low = width + BAR_CUT - _nm("m1.4")
@@ -111,7 +87,7 @@ def gate_span(width, length, nf):
 
 
 def gate_cuts(gate_low, gate_high, y):
-    return column_cuts(gate_low + _nm("licon.8"), gate_high - _nm("licon.8"), y, y + CUT, CUT, CUT_SPACE)
+    return array((gate_low + _nm("licon.8"), y, gate_high - _nm("licon.8"), y + CUT), CUT, CUT_SPACE, 0)
 
 
 def gate_met1(gate_low, gate_high, y):
@@ -139,11 +115,11 @@ def device_shapes(kind, w_um, l_um, nf):
     # Contact every source and drain column up to met1
     for column, x in enumerate(shape.columns):
         left = x - SD // 2
-        cuts = column_cuts(left, left + SD, _nm("licon.5c"), width - _nm("licon.5c"), CUT, CUT_SPACE)
+        cuts = array((left, _nm("licon.5c"), left + SD, width - _nm("licon.5c")), CUT, CUT_SPACE, 0)
         shapes += [("licon", cut) for cut in cuts]
         li = (x - CUT // 2, shape.strip_y[0], x + CUT // 2, shape.strip_y[1])
         shapes.append(("li1", li))
-        mcons = column_cuts(li[0], li[2], li[1] + 60, li[3] - 60, MCON, MCON_SPACE)
+        mcons = array((li[0], li[1] + 60, li[2], li[3] - 60), MCON, MCON_SPACE, 0)
         shapes += [("mcon", cut) for cut in mcons]
         shapes.append(("met1", shape.strip(column)))
 
@@ -158,7 +134,7 @@ def device_shapes(kind, w_um, l_um, nf):
     shapes += [("licon", cut) for cut in cuts]
     li_bar = (gate_low - 30, cuts[0][1], gate_high + 30, cuts[0][3])
     shapes.append(("li1", li_bar))
-    mcons = column_cuts(gate_low + 30, gate_high - 30, li_bar[1], li_bar[3], MCON, MCON_SPACE)
+    mcons = array((gate_low + 30, li_bar[1], gate_high - 30, li_bar[3]), MCON, MCON_SPACE, 0)
     shapes += [("mcon", cut) for cut in mcons]
     shapes.append(("met1", shape.gate_bar))
 
