@@ -5,11 +5,15 @@ PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 export PDK_ROOT ?= /opt/pdk
 
 SOURCES := $(shell find akims -name '*.py')
-CELLS := cap_array cap_array_hold tgate mirror diff_pair ota_fc ota_hold
-VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/gds/$(cell).gds)
+CELLS := cap_array cap_array_hold tgate switch inv nand2 nor2 mirror diff_pair ota_fc ota_hold \
+	sw_top sw_in sw_refp sw_refn sw_refm sw_fb sw_reset \
+	inv_code nor2_code nand2_code inv_select inv_clock inv_feedback
+SCHEMATICS := dac_stage
+VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/gds/$(cell).gds) \
+	$(foreach cell,$(SCHEMATICS),build/spice/$(cell).spice)
 DESIGNS := $(wildcard akims/blocks/designs/*.toml)
 
-.PHONY: all packages test-packages test check-rings signoff tables sizing clean
+.PHONY: all packages test-packages test check-rings signoff tables sizing switches clean
 
 all: packages $(VIEWS)
 
@@ -49,6 +53,10 @@ tables:
 # Size both OTAs from the tables, write their designs and check them at every corner
 sizing:
 	$(PYTHON) -m akims.sizing.ota
+
+# Write the switch on-resistance tables at every corner and crossing, and size the stage's switches
+switches:
+	$(PYTHON) -m akims.sizing.switch
 
 clean:
 	rm -rf build

@@ -1,24 +1,38 @@
 # Build every view
 
 import argparse
+import functools
 import pathlib
 import sys
 
 from akims.blocks.ota import ota_fc, ota_hold
+from akims.blocks import stage
 from akims.circuit import netlist
 from akims.layout.writer import write_gds
 from akims.primitives.cap_array import cap_array, cap_array_hold
-from akims.primitives.mos_cells import diff_pair, mirror, tgate
+from akims.primitives.gates import inv, nand2, nor2
+from akims.primitives.mos_cells import diff_pair, mirror, switch, tgate
 
 CELLS = {
     "cap_array": cap_array,
     "cap_array_hold": cap_array_hold,
     "tgate": tgate,
+    "switch": switch,
+    "inv": inv,
+    "nand2": nand2,
+    "nor2": nor2,
     "mirror": mirror,
     "diff_pair": diff_pair,
     "ota_fc": ota_fc,
     "ota_hold": ota_hold,
+    "dac_stage": stage.dac_stage,
 }
+
+# Switches and gates of the stage, at the sizes it uses
+CELLS.update({name: functools.partial(stage.subcell, name) for name in [*stage.SWITCHES, *stage.GATES]})
+
+# Cells with no layout yet
+SCHEMATIC_ONLY = {"dac_stage"}
 
 
 def main(argv=None):
@@ -37,6 +51,9 @@ def main(argv=None):
         spice = out / "spice" / f"{name}.spice"
         gds = out / "gds" / f"{name}.gds"
         spice.write_text(netlist(cell))
+        if name in SCHEMATIC_ONLY:
+            print(f"built {name}: {spice}, a schematic with no layout yet")
+            continue
         write_gds(cell, gds)
         print(f"built {name}: {spice} and {gds}")
     return 0

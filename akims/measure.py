@@ -7,6 +7,7 @@ import re
 import subprocess
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 ERRORS = re.compile(r"^\s*(error|fatal)|could not find|unknown subckt|no such", re.IGNORECASE)
 
 
@@ -32,7 +33,12 @@ def run_ngspice(deck, folder, name):
     path.write_text(deck)
 
     # Read the kit's models in the HSPICE-compatible mode that they are written for
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    # Runs that share a folder must never see a half-written file, so it is replaced whole.
+    init = folder / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        partial = folder / f".spiceinit.{name}"
+        partial.write_text(SPICEINIT)
+        os.replace(partial, init)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                                 env={**os.environ, "OMP_NUM_THREADS": "1"})

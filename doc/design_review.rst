@@ -3,19 +3,23 @@ Design review
 
 The table below follows the findings of the design review of the AKIMS plan.
 Findings 1 to 6 are serious and findings 7 to 13 are minor. Findings 14 to 19
-come from the second round of that review, on build steps 2 to 4, and the
-three cases R1 to R3 come from a later reading of the plan and the
-specification, in which nothing was simulated. The AKIMS architecture carries
-the fix for each of findings 1 to 19, and this table carries the rule for each
-of R1 to R3.
+come from the second round of that review, on build steps 2 to 4, findings
+20 to 26 from its third round, on build steps 5 and 6, and the three cases R1
+to R3 come from a later reading of the plan and the specification, in which
+nothing was simulated. The AKIMS architecture carries the fix for each of
+findings 1 to 26, and this table carries the rule for each of R1 to R3.
 
-The project is at build step 4 of the AKIMS architecture (section Build
-order). It contains the circuit model, the netlister, the layout writer, the
-tiler with MIM and MOS patterns, the MIM unit arrays ``cap_array`` and
-``cap_array_hold``, the MOS device, the transmission gate ``tgate``, the
-mirror ``mirror``, the differential pair ``diff_pair``, the tap rings, the
-closed guard-ring rule, the gm/Id tables, the OTA sizing script, and
-``ota_fc`` and ``ota_hold`` drawn and extracted with their benches. For a finding that no part built so far covers, the
+The project is in build step 5 of the AKIMS architecture (section Build
+order), with the stage built as a schematic and not yet drawn. It contains
+the circuit model, the netlister, the layout writer, the tiler with MIM and
+MOS patterns, the MIM unit arrays ``cap_array`` and ``cap_array_hold``, the
+MOS device, the transmission gate ``tgate``, the driverless ``switch``, the
+logic gates, the mirror ``mirror``, the differential pair ``diff_pair``, the
+tap rings, the closed guard-ring rule, the gm/Id tables, the OTA sizing
+script, the switch on-resistance tables, ``ota_fc`` and ``ota_hold`` drawn
+and extracted with their benches, and the ``dac_stage`` schematic with its
+``settle``, ``startup`` and ``loopgain`` benches. For a finding that no part
+built so far covers, the
 table names the build step that will cover it and the row of
 ``signoff/pending`` that keeps it open until then. You can see the open rows
 at the end of a ``make test`` run, which prints that list.
@@ -38,7 +42,7 @@ at the end of a ``make test`` run, which prints that list.
      - The mid-scale carry test asserts D(8) = 0 for
        \|n\| ≤ 63 and that D(8) changes only between ±63 and ±65.
        A change of stage 7 between ±31 and ±33 is expected.
-     - Build step 6, encoders. The code sweep and mid-scale carry tests
+     - Build step 8, encoders. The code sweep and mid-scale carry tests
        will cover it, and the ``rsd_as_binary`` fault must fail the
        mid-scale carry test. Open as ``unbuilt:step:encoders`` and
        ``unbuilt:fault:rsd_as_binary``.
@@ -52,7 +56,7 @@ at the end of a ``make test`` run, which prints that list.
      - The redistribution switches run on the delayed phase PRD, which is
        the next stage's PSD, so the next stage's top plate opens first. The
        hold's transfer switches run on the delayed phase in the same way.
-     - Build step 8, clock, bias and pipeline. A ``dac_clock`` figure will
+     - Build step 7, clock, bias and pipeline. A ``dac_clock`` figure will
        give the phase order at every corner. Build step 9, INL and
        mid-scale benches, will add the ``model_agreement`` row of the
        ``midscale`` bench. Open as ``unbuilt:cell:dac_clock`` and
@@ -69,15 +73,18 @@ at the end of a ``make test`` run, which prints that list.
        way.
      - The ``ota`` bench (``benches/ota.sp``) drives CMC through a large
        inductor from the servo, and prints ``cm_error_mv`` at every corner
-       (at most 0.076 mV on the schematic and 0.059 mV on the extracted
+       (at most 0.040 mV on the schematic and 0.025 mV on the extracted
        ``ota_fc``, see the OTA report). It holds the output difference with
        a second servo, whose input difference is clamped to 0.2 V so that
        it cannot settle with the outputs at the wrong rails, and it starts
        both servos from a ``.nodeset``, without which the extracted netlist
-       found no operating point. Build step 5, stage, will add the
-       comparison of the gain with the static error 1/(A beta) of the
-       ``settle`` bench and the summing-node paths of the ``loopgain``
-       bench. Open as ``dac:spec:stage_settle``.
+       found no operating point. ``tests/test_stage.py`` compares the
+       stage's gain error in the ``settle`` bench at tt (-3.8e-4) with
+       1/(1 + A beta) for A between the ``ota`` bench's ``gain_swing_db``
+       and ``gain_db`` (3.2e-4 to 4.9e-4), within 30 % of that range. The
+       ``loopgain`` bench gives each summing node a DC path to VCMI through
+       1e15 H, closes the output common mode with the same kind of servo
+       and holds the output difference with a second one.
    * - 4, unit fault too small to break the INL row
      - With two units per capacitor, one C2 unit of stage 8 at 0.97 moves
        the averaged coefficient from 0.5 to 0.50189 (0.36 LSB peak under
@@ -105,9 +112,9 @@ at the end of a ``make test`` run, which prints that list.
        feedback factor of 0.58 (CA = CB = one unit), takes about 300 uA,
        and its current is printed.
      - ``ota_hold`` is sized for 1 pF and 0.58 and drawn. It slews 0.8 V
-       in 12.4 ns to 12.7 ns and crosses over at 71.4 MHz or more in its
+       in 12.2 ns to 12.5 ns and crosses over at 71.4 MHz or more in its
        loop on the schematic (63.4 MHz at ``ss_hot`` after extraction),
-       with about 415 uA, in the runs of the OTA report. Build step 7, hold,
+       with about 415 uA, in the runs of the OTA report. Build step 6, hold,
        will check the ``hold_error`` row at every corner. Open as
        ``unbuilt:cell:dac_hold`` and ``dac:spec:hold_error``.
    * - 6, CI time budget unproven
@@ -148,7 +155,7 @@ at the end of a ``make test`` run, which prints that list.
      - The row is taken at the DAC output (``dac_pipeline`` in the locked
        limits). Its cross-check is a second transient at half the ripple,
        and the post script is tested on a synthetic waveform.
-     - Build step 8, clock, bias and pipeline. The ``psrr`` bench on the
+     - Build step 7, clock, bias and pipeline. The ``psrr`` bench on the
        pipeline will carry the ``psrr`` and ``psrr_mismatch`` rows, with
        the synthetic-waveform test of the post script and the half-ripple
        transient. Open as ``dac:spec:psrr`` and
@@ -198,18 +205,21 @@ at the end of a ``make test`` run, which prints that list.
        current injection and checked against a closed form in
        ``tests/test_ota.py``. At ``ss_hot`` it is 73.6 MHz for ``ota_fc``
        and 71.4 MHz for ``ota_hold`` on the schematic, and 64.6 MHz and
-       63.4 MHz on the extracted netlists (``--extracted``). The ``loopgain`` bench comes with the stage.
-       Build step 5, stage, will check ``stage_settle`` at tt, ``ff_cold``,
-       sf and fs, and build step 10 will print ``settle_slow`` at
-       ``ss_hot``. Open as ``dac:spec:stage_settle``,
-       ``unbuilt:stretch:phase_margin`` and ``unbuilt:stretch:settle_slow``.
+       63.4 MHz on the extracted netlists (``--extracted``). In the stage
+       schematic, the ``loopgain`` bench reads 98.0 MHz at ``ss_hot`` and
+       70.7 to 75.7 degrees of phase margin at the five corners, and the
+       ``settle`` bench reads 0.049 to 0.053 LSB at tt, ``ff_cold``, sf and
+       fs and 0.053 LSB at ``ss_hot`` (``signoff run`` and the stage report,
+       2026-12-21). The layout items stay open as
+       ``dac:spec:stage_settle``, ``unbuilt:stretch:phase_margin`` and
+       ``unbuilt:stretch:settle_slow`` until the stage is drawn.
    * - 13, ambiguous RSD residue check
      - For n = 1 every digit from stage 8 to stage 2 is 0 and the residue
        left for stage 1 is 1/2, not zero, so a check on the residue alone
        fails a correct encoder.
      - minor
      - The exact check is 2r - D(1) = 0, with D(1) = sign(r).
-     - Build step 6, encoders. The code sweep test will run every odd code
+     - Build step 8, encoders. The code sweep test will run every odd code
        from -255 to 255 through the RSD encoder and its residue check. Open
        as ``unbuilt:step:encoders``.
    * - 14, end dummies that share a diffusion fail LVS
@@ -261,7 +271,10 @@ at the end of a ``make test`` run, which prints that list.
      - The cross-check uses a 10 mV step from a 0.9 V precharge into 1 pF.
      - The pytest case in ``tests/test_mos_cells.py`` compares the DC
        on-resistance of ``tgate`` at 0.9 V with the time constant of that
-       step, within 10 %, at tt.
+       step, within 10 %, at tt. ``tests/test_switch.py`` compares the
+       switch tables with the DC on-resistance of ``tgate`` at 0.9 V at tt
+       (3.928 kOhm both) and at ss, -40 °C, 1.62 V (372.6 kOhm against
+       359.4 kOhm), within 10 %.
    * - 18, gm/Id tables without body bias
      - A PMOS pair with its well on VDD needs 44 mV to 81 mV more VSG than
        one with its well on its source, as large as the 50 mV refusal
@@ -286,10 +299,93 @@ at the end of a ``make test`` run, which prints that list.
      - The sizing script targets 0.4 V in 14 ns on each output, about
        11 uA per leg at 0.39 pF.
      - ``make sizing`` times a 0.4 V step on each output of ``ota_fc``
-       (11.6 ns to 12.3 ns with 16 uA legs) and a 0.8 V step of
-       ``ota_hold`` (12.4 ns to 12.7 ns) in a transient at every corner.
+       (11.5 ns to 12.2 ns with 16 uA legs) and a 0.8 V step of
+       ``ota_hold`` (12.2 ns to 12.5 ns) in a transient at every corner,
+       in the run of 2026-12-21.
        ``tests/test_ota.py`` checks the slew time of an ideal OTA against
        its load's charge.
+   * - 20, hold summing-node switches opened with the bottom-plate switch
+     - At the end of transfer the CS bottom-plate switch releases
+       signal-dependent charge onto CA, which alone holds the output in the
+       sampling phase. With an ideal OTA, 2 um and 4 um gates and
+       full-scale steps the held output moved by 5.7 mV (1.1 LSB).
+     - not graded
+     - The CS and CB summing-node switches open on the early transfer
+       phase, and a copy with every switch on the delayed phase must read
+       a larger error.
+     - Build step 6, hold. Open as ``unbuilt:cell:dac_hold`` and
+       ``dac:spec:hold_error``.
+   * - 21, one CMFB phase mapping fails start-up after extraction
+     - The extracted ``ota_fc`` has 0.88 fF from P1B to CMC. Clocked with
+       its own CMFB, its output common mode sat 22 mV to 33 mV above VCM at
+       the end of P1 and 1.7 mV to 8.3 mV at the end of P2.
+     - not graded
+     - The CMFB shares on the stage's redistribution phase and refreshes
+       on its sampling phase. The start-up bench prints the common mode at
+       the end of both phases, and the OTA relayout shields CMC.
+     - ``dac_stage`` drives the CMFB's P1 from PSD and P2 from PRD. The
+       ``startup`` bench prints ``cm_error_mv`` and
+       ``cm_error_sample_mv``, which read -4.6 mV to 3.5 mV and -1.8 mV to
+       14.1 mV at the five corners on the schematic (stage report,
+       2026-12-21), after the tail trim that centres the CMFB's offset. The
+       extracted figures and the shield of CMC come with the stage layout.
+       Open as ``dac:spec:cmfb_startup``.
+   * - 22, hold bench passed a stage 8 on the wrong phase
+     - Driven like the settle bench, stage 8 samples with its reset switch
+       closed exactly while the hold samples, so the hold copies zero and
+       reads no error.
+     - not graded
+     - Stage 8 is driven as an even stage, the bench fails unless the
+       sampled inputs reach every full-scale and zero value of the
+       pattern, and a copy driven as an odd stage must fail.
+     - Build step 6, hold. Open as ``dac:spec:hold_error``.
+   * - 23, transmission gates nearly off at ss, -40 °C, 1.62 V
+     - A 2 um and 4 um gate measured about 360 kOhm at 0.9 V there, the two
+       feedback switches of one half put a pole near 27 MHz, and a stage
+       erred by 5.2 LSB.
+     - not graded
+     - The switches are sized from a table of on-resistance against
+       voltage at every corner and crossing, their area is counted against
+       the area row, and a case that three recorded attempts cannot mend
+       stays open.
+     - ``make switches`` writes the tables at the five corners and three
+       crossings and sizes each role, and ``tests/test_switch.py`` checks
+       them against ``tgate`` in ngspice. With the sizes of the stage
+       report, the ``settle`` bench reads 0.065 LSB at ss, -40 °C, 1.8 V,
+       0.097 LSB at ff, 85 °C, 1.62 V and 0.095 LSB at ss, -40 °C, 1.62 V,
+       where the VCM switch needed a 40 um pfet after three recorded runs.
+       The switches take 3,217 um² of cells. Start-up at ss, -40 °C,
+       1.62 V stays unmet after three runs, because the tail is in triode
+       there, and is open as ``unbuilt:study:crossings``.
+   * - 24, plain loop-gain deck cannot break the stage's loop
+     - ``signoff`` supplies the cell and drops a deck's own copies, and the
+       summing node is one net inside the stage.
+     - not graded
+     - ``loopgain`` is a command bench that copies the netlist, moves the
+       input pair's gates to a new net and puts the probe between the two.
+     - ``benches/loopgain.py`` flattens the netlist, moves every gate on
+       TOPP and TOPN, and stops with an error when a summing net has no
+       gate. ``tests/test_loopgain.py`` checks that the edit changes only
+       those gate terminals, on a hierarchical and on a flat netlist, and
+       compares ``unity_mhz`` with beta gm / (2 pi C_load) at tt.
+   * - 25, guard-ring rule would accept a stage whose array lost its ring
+     - The stage's outer ring also encloses the switches and code gates, so
+       it separates nothing from the digital logic.
+     - not graded
+     - The ring around an OTA or array region may hold no device of
+       another cell, with a stage case whose array ring is removed.
+     - The second half of build step 5, the stage layout. Open as
+       ``unbuilt:cell:dac_stage``.
+   * - 26, pipeline CI budget rested on a rougher pipeline
+     - Eight stages around the committed ``ota_fc`` took 36 s of CPU per
+       period at a 0.1 ns step and reltol 1e-5, so the ``psrr`` runs alone
+       ask for several CPU hours before extraction.
+     - not graded
+     - The cuts listed under CI time in the AKIMS architecture are
+       measured at build step 7 on the extracted pipeline, before any row
+       is moved.
+     - Build step 7, clock, bias and pipeline. Open as
+       ``unbuilt:cell:dac_pipeline`` and ``dac:spec:psrr``.
    * - R1, INL gated without the circuit's own errors
      - A sample whose behavioural INL is 0.45 LSB at code 65, with the
        extracted pipeline 0.4 LSB further off the model at that code,
@@ -312,7 +408,7 @@ at the end of a ``make test`` run, which prints that list.
      - not graded
      - The ``psrr`` bench holds codes +255 and -255 as well as mid-scale, at
        every corner and mismatch sample, and reports the lowest figure.
-     - Build step 8, clock, bias and pipeline. The rule is written into the
+     - Build step 7, clock, bias and pipeline. The rule is written into the
        open row ``dac:spec:psrr``.
    * - R3, no CLK level assigned to phase 1
      - The codes are aligned to internal phases that the user cannot see.
@@ -325,6 +421,10 @@ at the end of a ``make test`` run, which prints that list.
      - Phase 1 is CLK high. Odd-stage codes change on the rising edge of
        CLK and even-stage codes on its falling edge, and the pipeline
        benches drive the codes from CLK in exactly that way.
-     - Build step 8, clock, bias and pipeline. The rule is written into the
-       open rows ``unbuilt:cell:dac_clock`` and
+     - The ``settle``, ``startup`` and ``loopgain`` benches drive the
+       stage as an odd stage, sampling on early and delayed phase 1 while
+       CLK is high and redistributing on delayed phase 2, with the code and
+       input changing at 75 ns, while the stage redistributes. Build step 7,
+       clock, bias and pipeline, will make the phases from CLK. The rule is
+       written into the open rows ``unbuilt:cell:dac_clock`` and
        ``unbuilt:cell:dac_pipeline``.

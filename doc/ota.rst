@@ -39,7 +39,11 @@ Sizing
 
 ``akims/sizing/ota.py`` sizes each OTA from the gm/Id tables at tt, then
 corrects the two cascode bias diodes with two ngspice operating points,
-because the tables end at a VDS of 0.9 V and a diode sits above that. It
+because the tables end at a VDS of 0.9 V and a diode sits above that. The
+same operating points widen the tail MTAIL until it needs its gate (CMC) at
+VBP. The CMFB settles with CMC - VBP equal to the output common-mode error,
+so a tail that needs CMC below VBP leaves the outputs that far below VCM (by
+4.1 mV for ``ota_fc`` and 4.9 mV for ``ota_hold`` at tt before the trim). It
 chooses VCMI at the corner that leaves the tail least room, with 100 mV
 between the tail's VDS and VDSAT. That corner is ``ff_cold`` for both OTAs,
 and VCMI is 0.47 V. The script then checks the written design in ngspice at
@@ -140,8 +144,8 @@ have equal sizes, so only the P side is listed.
      - 18 / 0.25 / 8
      - 69.2 / 0.25 / 20
    * - MTAIL
-     - 81.62 / 1 / 22
-     - 313.6 / 1 / 80
+     - 86.57 / 1 / 22
+     - 333.48 / 1 / 84
    * - MSINKP
      - 27.56 / 2 / 8
      - 124.64 / 2 / 32
@@ -197,10 +201,10 @@ and LU.3). Each bar stops 0.27 um short of its ring and is tied to it in li1,
 so the ring keeps one hole around every device, as the guard-ring rule
 requires. A p-tap ring tied to VSS closes around the whole OTA.
 
-In ``signoff run signoff/dac.toml`` both OTAs pass DRC, LVS (70 devices and
-11 ports each) and extraction. ``ota_fc`` is 9,197 um² with 903 fF of wiring,
-and ``ota_hold`` is 24,826 um² with 2,433 fF. The pictures below were drawn
-from the built GDS by
+In ``signoff run signoff/dac.toml --only drc,lvs`` and ``--only pex``, run on
+2026-12-21, both OTAs pass DRC, LVS (70 devices and 11 ports each) and
+extraction. ``ota_fc`` is 9,197 um² with 903 fF of wiring, and ``ota_hold`` is
+24,835 um² with 2,440 fF. The pictures below were drawn from the built GDS by
 
 ::
 
@@ -216,10 +220,12 @@ from the built GDS by
 Results
 -------
 
-The sizing figures below are from ``make sizing`` run on 2026-12-20, which
-wrote the committed designs again byte for byte, on the schematic. The gain and swing-end gain are open-loop and
-differential, the loop figures are those of the feedback network above, the
-slew time is for the slew step of each OTA, and the current includes IBIAS.
+The sizing figures below are from ``python3 -m akims.sizing.ota`` (the
+command of ``make sizing``) run on 2026-12-21, on the schematic. Its designs
+differ from those before the tail trim only in MTAIL. The gain and swing-end
+gain are open-loop and differential, the loop figures are those of the
+feedback network above, the slew time is for the slew step of each OTA, and
+the current includes IBIAS.
 
 ``ota_fc``:
 
@@ -239,7 +245,7 @@ slew time is for the slew step of each OTA, and the current includes IBIAS.
      - 67.0
      - 82.1
      - 77.0
-     - 11.9
+     - 11.8
      - 105.2
      - 97 mV, MSRCN
    * - ss_hot
@@ -247,7 +253,7 @@ slew time is for the slew step of each OTA, and the current includes IBIAS.
      - 64.2
      - 73.6
      - 77.6
-     - 12.0
+     - 11.9
      - 106.5
      - 104 mV, MCASPN
    * - ff_cold
@@ -263,7 +269,7 @@ slew time is for the slew step of each OTA, and the current includes IBIAS.
      - 66.8
      - 80.0
      - 77.6
-     - 11.6
+     - 11.5
      - 104.6
      - 97 mV, MSRCN
    * - fs
@@ -293,7 +299,7 @@ slew time is for the slew step of each OTA, and the current includes IBIAS.
      - 65.6
      - 79.6
      - 78.3
-     - 12.6
+     - 12.4
      - 415.8
      - 98 mV, MSRCN
    * - ss_hot
@@ -301,7 +307,7 @@ slew time is for the slew step of each OTA, and the current includes IBIAS.
      - 63.0
      - 71.4
      - 78.8
-     - 12.7
+     - 12.4
      - 421.8
      - 106 mV, MSRCN
    * - ff_cold
@@ -309,7 +315,7 @@ slew time is for the slew step of each OTA, and the current includes IBIAS.
      - 66.8
      - 92.5
      - 77.2
-     - 12.5
+     - 12.3
      - 407.0
      - 85 mV, MSINKN
    * - sf
@@ -317,7 +323,7 @@ slew time is for the slew step of each OTA, and the current includes IBIAS.
      - 65.3
      - 78.0
      - 78.6
-     - 12.4
+     - 12.2
      - 411.3
      - 91 mV, MSRCN
    * - fs
@@ -325,7 +331,7 @@ slew time is for the slew step of each OTA, and the current includes IBIAS.
      - 65.8
      - 81.3
      - 77.9
-     - 12.7
+     - 12.5
      - 420.3
      - 102 mV, MSINKN
 
@@ -337,7 +343,7 @@ printed.
 
 The loop figures on the extracted netlists, from ``python3 -m
 akims.sizing.ota --extracted build/extracted`` after ``signoff extract`` of
-the same designs:
+the same designs, run on 2026-12-21:
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +387,7 @@ state and 0.35 pF on each output, and ``benches/ota_hold.sp`` measures
 ``ota_hold`` with 1 pF on each output. The tables give the schematic figure,
 then the extracted one, from ``signoff sim signoff/dac.toml ota --schematic``
 and ``signoff sim signoff/dac.toml ota`` (and the same for ``ota_hold``) on
-the committed designs, run on 2026-12-20. The balance figures are the
+the same designs, run on 2026-12-21. The balance figures are the
 capacitance on INP less that on INN and on OUTP less that on OUTN, in fF,
 from the current that 1 V at 1 MHz drives into each node. The schematic is
 symmetric and reads under 0.001 fF, printed as 0.00.
@@ -405,16 +411,16 @@ symmetric and reads under 0.001 fF, printed as 0.00.
      - 126.9 / 112.6
      - 105.2 / 105.2
      - 0.00 / -0.48
-     - 0.00 / 1.16
-     - -0.036
+     - 0.00 / 1.17
+     - -0.001
    * - ss_hot
      - 70.69 / 70.67
      - 64.23 / 64.33
      - 111.8 / 98.9
      - 106.5 / 106.0
      - 0.00 / -0.48
-     - 0.00 / 1.20
-     - -0.051
+     - 0.00 / 1.21
+     - -0.007
    * - ff_cold
      - 70.52 / 70.58
      - 68.23 / 68.23
@@ -422,23 +428,23 @@ symmetric and reads under 0.001 fF, printed as 0.00.
      - 103.0 / 103.7
      - 0.00 / -0.48
      - 0.00 / 1.30
-     - -0.027
+     - -0.003
    * - sf
      - 70.67 / 70.89
      - 66.84 / 66.94
-     - 124.0 / 112.1
+     - 123.9 / 112.1
      - 104.6 / 105.6
      - 0.00 / -0.48
-     - 0.00 / 1.12
-     - -0.014
+     - 0.00 / 1.13
+     - 0.022
    * - fs
      - 71.11 / 70.90
-     - 67.19 / 67.07
+     - 67.20 / 67.07
      - 129.8 / 112.9
      - 105.8 / 104.8
      - 0.00 / -0.49
-     - 0.00 / 1.28
-     - -0.059
+     - 0.00 / 1.29
+     - -0.025
 
 ``ota_hold`` (schematic / extracted):
 
@@ -453,51 +459,52 @@ symmetric and reads under 0.001 fF, printed as 0.00.
      - ``output_balance_ff``
    * - tt
      - 68.78 / 68.78
-     - 179.8 / 161.6
+     - 179.6 / 161.4
      - 415.8 / 415.8
-     - 0.00 / -0.75
-     - 0.00 / 2.18
+     - 0.00 / -0.74
+     - 0.00 / 2.20
    * - ss_hot
-     - 68.38 / 68.34
-     - 159.1 / 141.8
+     - 68.37 / 68.33
+     - 158.9 / 141.6
      - 421.8 / 420.1
-     - 0.00 / -0.75
-     - 0.00 / 2.79
+     - 0.00 / -0.74
+     - 0.00 / 2.80
    * - ff_cold
      - 68.66 / 68.72
-     - 210.9 / 191.4
+     - 210.7 / 191.2
      - 407.0 / 409.2
-     - 0.00 / -0.76
-     - 0.00 / 2.32
+     - 0.00 / -0.75
+     - 0.00 / 2.35
    * - sf
-     - 68.42 / 68.54
-     - 176.2 / 162.1
+     - 68.42 / 68.53
+     - 176.2 / 161.9
      - 411.3 / 414.8
      - 0.00 / -0.75
-     - 0.00 / 2.05
+     - 0.00 / 2.08
    * - fs
-     - 69.10 / 68.98
-     - 183.3 / 161.0
+     - 69.09 / 68.97
+     - 182.9 / 160.9
      - 420.3 / 416.8
      - 0.00 / -0.74
      - 0.00 / 2.74
 
 The ``ota_gain`` row is met on the extracted ``ota_fc`` at every corner, at
-70.58 dB or more in ``signoff run``. Extraction adds no resistance (the cells
-use the default "c" parasitics), so the gain stays within 0.3 dB and the
-current within 1 %, while the unity-gain frequency falls by 8 % to 13 %. The
-layout is not perfectly symmetric. The outputs differ by 1.1 fF to 1.3 fF on
-``ota_fc`` and by 2.1 fF to 2.8 fF on ``ota_hold``, and the inputs by about
-0.5 fF and 0.75 fF. Part of the output difference comes from the CMFB array,
-whose OUTP strap lies 3.2 um higher than its OUTN strap, so the OUTP spine
-runs further.
+70.58 dB or more in ``signoff sim signoff/dac.toml ota``. Extraction adds no
+resistance (the cells use the default "c" parasitics), so the gain stays
+within 0.3 dB and the current within 1 %, while the unity-gain frequency
+falls by 8 % to 13 %. The layout is not perfectly symmetric. The outputs
+differ by 1.1 fF to 1.3 fF on ``ota_fc`` and by 2.1 fF to 2.8 fF on
+``ota_hold``, and the inputs by about 0.5 fF and 0.75 fF. Part of the output
+difference comes from the CMFB array, whose OUTP strap lies 3.2 um higher
+than its OUTN strap, so the OUTP spine runs further.
 
 Faults
 ------
 
 With the four cascodes of ``ota_fc`` cut to L = 0.15 um at their sized
 widths (``cascode_l_min``), the extracted bench gave 53.1 dB to 53.9 dB in
-the faults check of ``signoff run``, so the fault breaks the 60 dB row. With
+the faults check of ``signoff run`` on 2026-12-21, so the fault breaks the
+60 dB row. With
 the p-tap ring of the OTAs left out (``guard_ring_removed_ota``),
 ``make check-rings`` exits with 2 and prints "no closed tap ring around the
 devices".

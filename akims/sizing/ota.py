@@ -195,7 +195,8 @@ def size(target, tables):
 
 
 def trim(design, target, scratch, passes=2):
-    """Correct the cascode bias diodes until the fold and source nodes sit where the tables put them at tt."""
+    """Correct the cascode bias diodes and the tail at tt, so that the fold and source nodes sit where the
+    tables put them and the tail needs CMC at VBP."""
     tt = next(corner for corner in corners() if corner["name"] == DESIGN_CORNER)
     for number in range(passes):
         spice = pathlib.Path(scratch) / design["name"] / f"trim{number}.spice"
@@ -210,6 +211,15 @@ def trim(design, target, scratch, passes=2):
             size.update(fingers(size["w"] * math.exp(-error * gm_id), DIODE_FINGER_UM, 1))
             print(f"  trim {number + 1}: {node} VDS {abs(point[node]['vds']):.3f} V for {goal:.3f} V, "
                   f"{diode} now {size['w']:g} um", flush=True)
+
+        # Widen the tail until it needs CMC at VBP
+        # The switched-capacitor CMFB settles with CMC - VBP equal to the output common-mode error, so
+        # a tail that needs its gate below VBP leaves the outputs that far below VCM.
+        offset = point["CMC"]["offset"]
+        gm_id = point["MTAIL"]["gm"] / abs(point["MTAIL"]["id"])
+        size = design["devices"]["MTAIL"]
+        size.update(fingers(size["w"] * math.exp(-offset * gm_id)))
+        print(f"  trim {number + 1}: CMC {offset * 1e3:+.2f} mV from VBP, MTAIL now {size['w']:g} um", flush=True)
     return design
 
 
@@ -413,7 +423,9 @@ def operating_point(spice, cell, design, target, corner, folder):
                 names.append(name)
                 lines.append(f"let {name} = {mos_instance(kind, 'xota', drawn)}[{parameter}]")
     lines += [f"print {' '.join(names[index:index + 6])}" for index in range(0, len(names), 6)]
+    lines += ["let cmc_offset = v(cmc) - v(xota.vbp)", "print cmc_offset"]
     lines += [".endc", ".end", ""]
+    names.append("cmc_offset")
     figures = measure.read_figures(measure.run_ngspice("\n".join(lines), folder, "operating_point"), names)
     # Add the currents and conductances of a device's units, and read its voltages from the first
     point = {}
@@ -421,6 +433,7 @@ def operating_point(spice, cell, design, target, corner, folder):
         point[device] = {parameter: figures[f"{units[0].lower()}_{parameter}"] for parameter in ("vds", "vdsat")}
         for parameter in ("gm", "gds", "gmbs", "id"):
             point[device][parameter] = sum(figures[f"{drawn.lower()}_{parameter}"] for drawn in units)
+    point["CMC"] = {"offset": figures["cmc_offset"]}
     return point
 
 

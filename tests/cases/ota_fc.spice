@@ -62,7 +62,7 @@ XMINP2 FOLDN INP TAIL VDD sky130_fd_pr__pfet_01v8 w=9 l=0.25 nf=4
 XMD8 TAIL TAIL TAIL VDD sky130_fd_pr__pfet_01v8 w=2.25 l=0.3 nf=1
 XMD9 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.925 l=1 nf=1
 XMBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=7.85 l=1 nf=2
-XMTAIL TAIL CMC VDD VDD sky130_fd_pr__pfet_01v8 w=81.62 l=1 nf=22
+XMTAIL TAIL CMC VDD VDD sky130_fd_pr__pfet_01v8 w=86.57 l=1 nf=22
 XMBNCSRC VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=7.85 l=1 nf=2
 XMD10 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.925 l=1 nf=1
 XMD11 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.14 l=1 nf=1

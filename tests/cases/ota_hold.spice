@@ -62,7 +62,7 @@ XMINP2 FOLDN INP TAIL VDD sky130_fd_pr__pfet_01v8 w=34.6 l=0.25 nf=10
 XMD8 TAIL TAIL TAIL VDD sky130_fd_pr__pfet_01v8 w=3.46 l=0.3 nf=1
 XMD9 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.92 l=1 nf=1
 XMBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15.68 l=1 nf=4
-XMTAIL TAIL CMC VDD VDD sky130_fd_pr__pfet_01v8 w=313.6 l=1 nf=80
+XMTAIL TAIL CMC VDD VDD sky130_fd_pr__pfet_01v8 w=333.48 l=1 nf=84
 XMBNCSRC VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15.68 l=1 nf=4
 XMD10 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.92 l=1 nf=1
 XMD11 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.92 l=1 nf=1

@@ -1,0 +1,6 @@
+* inv, written by akims.circuit
+
+.subckt inv A Y VDD VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+.ends inv

@@ -42,12 +42,17 @@ The sizing script uses the standard library only. numpy, which the behavioural m
 | `diff_pair` | PMOS pair at L 0.5 um, two units of two 2 um fingers per side, placed `A B` over `B A` on a common source, with its n-well on VDD | INP, INN, DP (drain of the INP side), DN, S, VDD, VSS |
 | `ota_fc` | the stage's fully differential folded-cascode OTA with its switched-capacitor CMFB (see below) | see the OTA port table |
 | `ota_hold` | the hold's OTA, the same circuit sized for 1 pF per output | see the OTA port table |
+| `switch` | transmission gate without a driver, an nfet of 2 um and a pfet of 4 um (two fingers) from A to B, on while EN is high and ENB low; with no pfet it is an nfet alone with ports A, B, EN, VSS | A, B, EN, ENB, VDD, VSS |
+| `inv`, `nand2`, `nor2` | logic gates at L 0.15 um (inverter 1 um and 2 um, NAND nfets 2 um in series and pfets 2 um, NOR nfets 1 um and pfets 4 um in series) | A, (B,) Y, VDD, VSS |
+| `sw_top`, `sw_in`, `sw_refp`, `sw_refn`, `sw_refm`, `sw_fb`, `sw_reset` | the stage's switches, sized copies of `switch` (see the stage section) | as `switch` |
+| `inv_code`, `nor2_code`, `nand2_code`, `inv_select`, `inv_clock`, `inv_feedback` | the stage's gates, sized copies of `inv`, `nor2` and `nand2` | as the gate |
+| `dac_stage` | the differential 2-C stage, a schematic in this version (see below) | see the stage port table |
 
 The top plate (`capm`, reached through `via3` from `met4`) is always the summing-node side, and the bottom plate is `met3`. Dummies have both plates tied to VSS, and a p-tap guard ring around each array is tied to VSS. Top-plate straps and their ports are on `met4`, bottom-plate straps and their ports on `met2`, and VSS is labelled on the guard ring's `met1`.
 
 Every MOS cell sits in a closed p-tap ring tied to VSS, and its PMOS devices sit in an n-well inside a closed n-tap ring tied to VDD. A port is labelled on its `met1` spine where it has one, otherwise on its `met2` track, and VDD and VSS on their rings.
 
-In `signoff run signoff/dac.toml` on this version, every cell passes DRC, LVS and extraction. The areas are 1,650 um² (`cap_array`), 2,598 um² (`cap_array_hold`), 204 um² (`tgate`), 207 um² (`mirror`), 261 um² (`diff_pair`), 9,197 um² (`ota_fc`) and 24,826 um² (`ota_hold`).
+In `signoff run signoff/dac.toml` on this version (2026-12-21), every drawn cell passes DRC, LVS and extraction. The areas are 1,650 um² (`cap_array`), 2,598 um² (`cap_array_hold`), 204 um² (`tgate`), 136 um² (`switch`), 121 um² (`inv`), 173 um² (`nand2`), 183 um² (`nor2`), 207 um² (`mirror`), 261 um² (`diff_pair`), 9,197 um² (`ota_fc`) and 24,835 um² (`ota_hold`). `dac_stage` has no layout yet, so `signoff` notes it and judges its rows on the schematic.
 
 ## Describing an array
 
@@ -113,9 +118,25 @@ make tables    # gm/Id tables of nfet_01v8 and pfet_01v8 at the five corners, in
 make sizing    # sizes both OTAs, writes their designs and prints one row per corner
 ```
 
-The sizing script refuses a design in which any transistor has less than 50 mV between VDS and VDSAT at any corner with the outputs at 0.5 V and 1.3 V, and it names the device and the corner. `doc/ota.rst` gives the decisions, the sizes and the figures. The `ota` bench (`benches/ota.sp`) measures the open-loop gain of `ota_fc` with its CMFB capacitors in place, with the outputs at 0.9 V (`gain_db`) and at the swing ends (`gain_swing_db`), the unity-gain frequency into 0.35 pF per output (`gbw_mhz`), and the output common-mode error at DC (`cm_error_mv`). `signoff` judges the `ota_gain` row on the extracted `ota_fc`. The bench also prints the supply current (`supply_ua`) and the capacitance balance of the layout, `input_balance_ff` (INP less INN) and `output_balance_ff` (OUTP less OUTN), each from the current that 1 V at 1 MHz drives into the node. `benches/ota_hold.sp` prints the same figures for `ota_hold` with 1 pF per output, and no row uses them. `make test` prints both benches on the schematic and on the extracted netlists after `signoff run`.
+The sizing script refuses a design in which any transistor has less than 50 mV between VDS and VDSAT at any corner with the outputs at 0.5 V and 1.3 V, and it names the device and the corner. It also widens the tail at tt until the tail needs its gate (CMC) at the bias level VBP, because the switched-capacitor CMFB settles with CMC - VBP equal to the output common-mode error. `doc/ota.rst` gives the decisions, the sizes and the figures. The `ota` bench (`benches/ota.sp`) measures the open-loop gain of `ota_fc` with its CMFB capacitors in place, with the outputs at 0.9 V (`gain_db`) and at the swing ends (`gain_swing_db`), the unity-gain frequency into 0.35 pF per output (`gbw_mhz`), and the output common-mode error at DC (`cm_error_mv`). `signoff` judges the `ota_gain` row on the extracted `ota_fc`. The bench also prints the supply current (`supply_ua`) and the capacitance balance of the layout, `input_balance_ff` (INP less INN) and `output_balance_ff` (OUTP less OUTN), each from the current that 1 V at 1 MHz drives into the node. `benches/ota_hold.sp` prints the same figures for `ota_hold` with 1 pF per output, and no row uses them. `make test` prints both benches on the schematic and on the extracted netlists after `signoff run`.
 
 The layout is drawn from the same description as the schematic, as rows of units placed by `akims.placement`. From the bottom, the NMOS rows hold the folding sinks with the NMOS bias devices, the NMOS cascodes with the VBNC diode, and the CMFB switch nfets. The PMOS rows, in one n-well inside an n-tap ring, hold the switch pfets, the input pair as `A B` over `B A` on a common source, the tail with the VBP diode and the VBNC source, the PMOS sources with the VBPC diode, and the PMOS cascodes. Every matched row has a one-finger dummy at each end, and the P half of every matched row is placed on the left, mirrored by the N half on the right. The P nets (OUTP, FOLDP, SRCP, INP and the P-side CMFB nets) have their spines on the left, and the N nets sit at the same distances on the right. The CMFB capacitors sit above the rows in a common-centroid array (`CCP CSN` over `CSP CCN`) with its own p-tap ring, and their straps are jumpered to the spines. Tap bars run between neighbouring rows of one kind, tied to their ring in li1, because a tall block would otherwise leave diffusion more than 15 um from a tap (LU.2 and LU.3). A p-tap ring tied to VSS closes around the whole OTA, and the cell records the role `ota`, so the guard-ring rule checks it. `doc/ota.rst` shows both layouts.
+
+## The 2-C stage
+
+`dac_stage` (`akims/blocks/stage.py`) places one `cap_array`, one `ota_fc`, fifteen switches and thirteen gates. C1 and C2 of each half sample the input and a reference while PS and PSD are high, and both bottom plates join the output of their half while PRD is high, so the stage gives V(i) = (V(i-1) + D Vref)/2. The top plates of the P half (TOPP) drive the OTA's INN, so the loop is negative. The CMFB refreshes on PSD and shares on PRD. The code gates select VREFP, VREFN or VCM for C2 from UP and DN, and UP and DN both high select VCM, so two references are never joined. Every complement (PSDB, PRDB and the select complements) is made inside the stage.
+
+| port | direction | description |
+|---|---|---|
+| INP, INN | in | V(i-1), differential |
+| OUTP, OUTN | out | V(i) |
+| UP, DN | in | the code: UP alone for D = +1, DN alone for D = -1, neither for D = 0; held through the sampling phase |
+| PS, PSD, PRD | in | early sampling phase, delayed sampling phase, delayed redistribution phase; an odd stage samples while CLK is high |
+| VREFP, VREFN, VCM, VCMI | in | 1.3 V, 0.5 V, 0.9 V and 0.47 V |
+| IBIAS | in | 10 uA into the pin |
+| VDD, VSS | supply | |
+
+The switches are sized from tables of on-resistance against the voltage they pass, at the five corners and three crossings, which `make switches` writes into `akims/sizing/tables/switch/` (`doc/switches.rst`). Three benches run on the stage. `settle` (`benches/settle.sp` with `benches/settle_post.py`) loads the stage with a second `dac_stage` on the opposite phases and prints `error_lsb` and `supply_ua`. `startup` (`benches/startup.sp` with `benches/startup_post.py`) ramps VDD in 1 us and prints `settle_cycles` and the settled common-mode error at the end of both phases. `loopgain` (`benches/loopgain.py`) is a command that moves the input pair's gates off the summing nodes in a copy of the netlist and prints `loop_db`, `unity_mhz` and `phase_margin_deg`. On the schematic the stage meets the `stage_settle`, `stage_current` and `cmfb_startup` rows and the two stretch rows at every corner. `signoff/dac_crossings.toml` adds the crossings as corners for runs outside CI, for example `signoff sim signoff/dac_crossings.toml settle --schematic`. `doc/stage.rst` gives the circuit, the switch and gate tables, the phase timing and the figures of every corner and crossing.
 
 ## Guard-ring rule
 
@@ -141,12 +162,12 @@ Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, ad
 | `akims/layout/` | MIM unit, MOS device, tap rings, via arrays and the GDS writer, which picks the drawer by device kind |
 | `akims/tiler.py` | MIM and MOS patterns and their checks |
 | `akims/placement.py` | placement and strap routing of MIM arrays, placement and track routing of MOS rows |
-| `akims/primitives/` | the capacitor arrays (`cap_array.py`), and the transmission gate, mirror and differential pair (`mos_cells.py`) |
-| `akims/blocks/` | the OTAs (`ota.py`) and their generated designs (`designs/`) |
-| `akims/sizing/` | gm/Id tables (`gmid.py`, generated tables in `tables/`) and the OTA sizing script (`ota.py`) |
+| `akims/primitives/` | the capacitor arrays (`cap_array.py`), the transmission gate, driverless switch, mirror and differential pair (`mos_cells.py`), and the logic gates (`gates.py`) |
+| `akims/blocks/` | the OTAs (`ota.py`) and their generated designs (`designs/`), and the 2-C stage (`stage.py`) |
+| `akims/sizing/` | gm/Id tables (`gmid.py`, generated tables in `tables/`), the OTA sizing script (`ota.py`) and the switch on-resistance tables (`switch.py`, generated tables in `tables/switch/`) |
 | `akims/checks/guard_ring.py` | the closed guard-ring rule |
 | `akims/measure.py` | ngspice runs for the tests and the sizing script |
-| `benches/` | `signoff` testbenches |
+| `benches/` | `signoff` testbenches and their post scripts, and the `loopgain` command |
 | `signoff/` | `dac.toml`, the locked `dac.limits.toml`, and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted patches |
-| `doc/` | design review table, the OTA report with its layout pictures, and `render_layout.py`, which draws them |
+| `doc/` | design review table, the OTA report with its layout pictures, the stage report, the switch sizing guide, and `render_layout.py`, which draws the pictures |
