@@ -168,6 +168,15 @@ def settle_periods(waves, warmup):
     return periods
 
 
+def data_path(given, name):
+    """Return the data file named on the command line, or else the bench's file in SIGNOFF_DIR."""
+    if given is not None:
+        return given
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise PostError("no data file was given and SIGNOFF_DIR is not set")
+    return pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the settling error of the 2-C stage from the settle bench's data.")
     parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/settle.dat)")
@@ -176,12 +185,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        data = options.data
-        if data is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise PostError("no data file was given and SIGNOFF_DIR is not set")
-            data = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "settle.dat"
-        periods = settle_periods(Waveforms(data, COLUMNS), options.warmup)
+        periods = settle_periods(Waveforms(data_path(options.data, "settle.dat"), COLUMNS), options.warmup)
         if len(periods) < options.periods:
             raise PostError(f"{len(periods)} periods were measured after {options.warmup} warm-up phases, "
                             f"and at least {options.periods} are needed")

@@ -2,11 +2,9 @@
 # Output common mode of the 2-C stage after power-up
 
 import argparse
-import os
-import pathlib
 import sys
 
-from settle_post import PostError, Waveforms
+from settle_post import PostError, Waveforms, data_path
 
 COLUMNS = ["time", "vocm", "vcm", "psd", "prd", "vdd"]
 
@@ -39,12 +37,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        data = options.data
-        if data is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise PostError("no data file was given and SIGNOFF_DIR is not set")
-            data = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "startup.dat"
-        waves = Waveforms(data, COLUMNS)
+        waves = Waveforms(data_path(options.data, "startup.dat"), COLUMNS)
         redistributions = common_mode_errors(waves, waves.phases("prd"), options.ramp_end)
         samplings = common_mode_errors(waves, waves.phases("psd"), options.ramp_end)
         if len(redistributions) < options.periods:

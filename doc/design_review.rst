@@ -307,8 +307,9 @@ at the end of a ``make test`` run, which prints that list.
    * - 20, hold summing-node switches opened with the bottom-plate switch
      - At the end of transfer the CS bottom-plate switch releases
        signal-dependent charge onto CA, which alone holds the output in the
-       sampling phase. With an ideal OTA, 2 um and 4 um gates and
-       full-scale steps the held output moved by 5.7 mV (1.1 LSB).
+       sampling phase. In the review's check, with an ideal OTA, 2 um and
+       4 um gates and full-scale steps, the held output moved by 5.7 mV
+       (1.1 LSB).
      - not graded
      - The CS and CB summing-node switches open on the early transfer
        phase, and a copy with every switch on the delayed phase must read
@@ -316,9 +317,10 @@ at the end of a ``make test`` run, which prints that list.
      - Build step 6, hold. Open as ``unbuilt:cell:dac_hold`` and
        ``dac:spec:hold_error``.
    * - 21, one CMFB phase mapping fails start-up after extraction
-     - The extracted ``ota_fc`` has 0.88 fF from P1B to CMC. Clocked with
-       its own CMFB, its output common mode sat 22 mV to 33 mV above VCM at
-       the end of P1 and 1.7 mV to 8.3 mV at the end of P2.
+     - The extracted ``ota_fc`` has 0.88 fF from P1B to CMC. In the
+       review's run, clocked with its own CMFB, its output common mode sat
+       22 mV to 33 mV above VCM at the end of P1 and 1.7 mV to 8.3 mV at
+       the end of P2.
      - not graded
      - The CMFB shares on the stage's redistribution phase and refreshes
        on its sampling phase. The start-up bench prints the common mode at
@@ -340,9 +342,9 @@ at the end of a ``make test`` run, which prints that list.
        pattern, and a copy driven as an odd stage must fail.
      - Build step 6, hold. Open as ``dac:spec:hold_error``.
    * - 23, transmission gates nearly off at ss, -40 °C, 1.62 V
-     - A 2 um and 4 um gate measured about 360 kOhm at 0.9 V there, the two
-       feedback switches of one half put a pole near 27 MHz, and a stage
-       erred by 5.2 LSB.
+     - In the review's runs a 2 um and 4 um gate measured about 360 kOhm at
+       0.9 V there, the two feedback switches of one half put a pole near
+       27 MHz, and a stage erred by 5.2 LSB.
      - not graded
      - The switches are sized from a table of on-resistance against
        voltage at every corner and crossing, their area is counted against
@@ -377,8 +379,9 @@ at the end of a ``make test`` run, which prints that list.
      - The second half of build step 5, the stage layout. Open as
        ``unbuilt:cell:dac_stage``.
    * - 26, pipeline CI budget rested on a rougher pipeline
-     - Eight stages around the committed ``ota_fc`` took 36 s of CPU per
-       period at a 0.1 ns step and reltol 1e-5, so the ``psrr`` runs alone
+     - In the review's run, eight stages around the committed ``ota_fc``
+       took 36 s of CPU per period at a 0.1 ns step and reltol 1e-5, so the
+       ``psrr`` runs alone
        ask for several CPU hours before extraction.
      - not graded
      - The cuts listed under CI time in the AKIMS architecture are

@@ -230,8 +230,6 @@ def test_small_stage_against_hand_calculation(header, tmp_path):
 
 
 def test_stage_against_hand_calculation(header, tmp_path):
-    if importlib.util.find_spec("akims.blocks.stage") is None:
-        pytest.skip("akims.blocks.stage is not in this checkout, so make writes no dac_stage netlist")
     assert STAGE.is_file(), f"{STAGE} is missing, so run make before the tests"
     figures, point, elements = measure_both(STAGE, header, tmp_path, OUTPUT_NETS)
     array, beta = feedback(elements, point["cgg"])

@@ -209,6 +209,19 @@ class Table:
         return self.point(l, vsb, vds, VGS[index + 1] - fraction * (VGS[index + 1] - VGS[index]))
 
 
+def table_row(words, count, path, number, error=TableError):
+    """Return the numbers of one table row, refusing a wrong column count or a column that is no finite number."""
+    if len(words) != count:
+        raise error(f"{path} line {number}: {len(words)} columns, not {count}")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise error(f"{path} line {number}: a column is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise error(f"{path} line {number}: a column is not a finite number")
+    return values
+
+
 def load(device, corner, folder=TABLES):
     """Read one table, refusing a missing, garbled or short file as a whole."""
     device = device_name(device)
@@ -228,14 +241,7 @@ def load(device, corner, folder=TABLES):
     rows = {}
     for number, line in enumerate(lines[2:], start=3):
         words = line.split()
-        if len(words) != 4 + len(FIGURES):
-            raise TableError(f"{path} line {number}: {len(words)} columns, not {4 + len(FIGURES)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise TableError(f"{path} line {number}: a column is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path} line {number}: a column is not a finite number")
+        values = table_row(words, 4 + len(FIGURES), path, number)
         if len(rows) == len(grid):
             raise TableError(f"{path} line {number}: a row beyond the {len(grid)} grid points")
         key = grid[len(rows)]

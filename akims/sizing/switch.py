@@ -300,14 +300,7 @@ def load(corner, folder=TABLES, limits=gmid.LIMITS):
     rows = []
     for number, line in enumerate(lines[3:], start=4):
         words = line.split()
-        if len(words) != 1 + len(COLUMNS):
-            raise TableError(f"{path} line {number}: {len(words)} columns, not {1 + len(COLUMNS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise TableError(f"{path} line {number}: a column is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path} line {number}: a column is not a finite number")
+        values = gmid.table_row(words, 1 + len(COLUMNS), path, number, TableError)
         if len(rows) == len(VOLTS):
             raise TableError(f"{path} line {number}: a row beyond {VOLTS[-1]:g} V")
         if not math.isclose(values[0], VOLTS[len(rows)], abs_tol=1e-9):
