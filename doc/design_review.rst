@@ -130,10 +130,13 @@ at the end of a ``make test`` run, which prints that list.
        with an empty HOME on this 8-core machine, took 5 min 22 s in all.
        ``make test`` took 319 s of it, pytest 232 s (106 tests), and
        ``signoff run`` alone takes about 50 s, of which DRC is 18 s and the
-       four faults 26 s. No transistor-level pipeline runs yet. The times
-       will be recorded again at build step 5, stage, and build step 8,
-       clock, bias and pipeline, where one period of the extracted pipeline
-       is timed. No row of ``signoff/pending`` names the CI time. The
+       four faults 26 s. With the stage schematic and its three benches
+       (build step 5, first half), ``.ci/run`` on a clean clone of commit
+       6024cc2 took 11 min 15 s, of which ``make test`` took 674 s, pytest
+       368 s (209 tests) and the ``spec`` check of ``signoff run`` 243 s.
+       No transistor-level pipeline runs yet. The times will be recorded
+       again with the stage layout and at build step 7, clock, bias and
+       pipeline, where one period of the extracted pipeline is timed. No row of ``signoff/pending`` names the CI time. The
        pipeline runs that it bounds stay open as
        ``unbuilt:cell:dac_pipeline`` and ``dac:spec:model_agreement``.
    * - 7, sixteen sites for eight units and a ring
