@@ -109,3 +109,15 @@ def test_at_gm_id_inverts_point():
         print(f"nfet tt L 0.5 um: gm/Id {target:g} at VGS {figures['vgs']:.4f} V, Id/W {figures['id_w']:.4g} uA/um")
         assert figures["gm_id"] == pytest.approx(target, rel=1e-9)
         assert table.point(0.5, 0.0, 0.5, figures["vgs"])["gm_id"] == pytest.approx(target, rel=1e-9)
+
+
+def test_crossing_tables_load():
+    names = [name for name, _, _ in gmid.table_corners()]
+    assert names[-2:] == ["ss_cold", "ff_hot"]
+    for name in ("ss_cold", "ff_hot"):
+        table = gmid.load("pfet", name)
+        point = table.point(1.0, 0.0, 0.5, 0.9)
+        print(f"pfet at {name}: {point['id_w']:.3g} uA/um at L 1 um, VSG 0.9 V")
+        assert point["id_w"] > 0
+    cold, hot = gmid.load("pfet", "ss_cold"), gmid.load("pfet", "ff_hot")
+    assert cold.point(1.0, 0.0, 0.5, 0.9)["id_w"] < hot.point(1.0, 0.0, 0.5, 0.9)["id_w"]

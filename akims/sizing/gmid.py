@@ -30,6 +30,9 @@ VSB = (0.0, 0.2, 0.4)
 VDS = (0.2, 0.5, 0.9)
 VGS = tuple(round(0.30 + 0.05 * step, 2) for step in range(25))
 
+# Tables of the crossings, as (name, process, temperature); a table does not depend on the supply
+CROSSINGS = (("ss_cold", "ss", -40), ("ff_hot", "ff", 85))
+
 # Column names and units of the second header line
 HEADINGS = {
     "nfet": "# l (um), vsb (V), vds (V), vgs (V), gm_id (1/V), id_w (uA/um), gm_gds, vdsat (V), cgg_w (fF/um)",
@@ -66,6 +69,11 @@ def corners(limits=LIMITS):
     if not result:
         raise TableError(f"{limits} has no [[corner]] tables")
     return result
+
+
+def table_corners(limits=LIMITS):
+    """Return the corners of the limits file followed by the crossings that have tables."""
+    return corners(limits) + list(CROSSINGS)
 
 
 def biases():
@@ -272,7 +280,7 @@ def main(argv=None):
 
     try:
         library = measure.model_library()
-        runs = [(device, *corner) for corner in corners(args.limits) for device in DEVICES]
+        runs = [(device, *corner) for corner in table_corners(args.limits) for device in DEVICES]
         with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
             futures = {}
             for device, corner, process, temperature in runs:
