@@ -314,7 +314,7 @@ def place_row(units, rules):
     return xs
 
 
-def plan_rows(rows, supplies, rules=None, sides=None, reserve=(0, 0), bars=False):
+def plan_rows(rows, supplies, rules=None, sides=None, reserve=(0, 0), bars=False, leaving=()):
     """Place rows of MOS units and give every net its tracks, spines and ring.
 
     supplies maps a ring's net to "ptap" or "ntap". Rows are drawn bottom first, and every
@@ -323,7 +323,8 @@ def plan_rows(rows, supplies, rules=None, sides=None, reserve=(0, 0), bars=False
     other spines alternate outside them. reserve is the width and height of a box kept free
     above the rows, centred on them, for parts that the caller places. With bars, a tap bar
     runs between neighbouring rows of one kind, from one side of their ring to the other,
-    which keeps every diffusion of a tall block near a tap.
+    which keeps every diffusion of a tall block near a tap. Nets in leaving get a spine even with one
+    track, because the caller joins them to parts placed outside the rows.
     """
     rules = rules or MosRules()
     if not rows or not all(rows):
@@ -379,7 +380,11 @@ def plan_rows(rows, supplies, rules=None, sides=None, reserve=(0, 0), bars=False
     counts = {}
     for track in tracks:
         counts[track.net] = counts.get(track.net, 0) + 1
-    spine_nets = sorted(net for net, count in counts.items() if count > 1 and net not in supplies)
+    unknown = [net for net in leaving if net not in counts]
+    if unknown:
+        raise PatternError(f"nets {unknown} are to leave the rows, but no track carries them")
+    spine_nets = sorted(net for net, count in counts.items()
+                        if (count > 1 or net in leaving) and net not in supplies)
     left = min(origins[row[0].name][0] for row in rows)
     right = max(origins[row[-1].name][0] + unit_geometry(row[-1]).extent for row in rows)
     pfet_rows = [index for index, row in enumerate(rows) if row[0].kind == mos.PFET]

@@ -20,7 +20,7 @@ PORTS = ["INP", "INN", "OUTP", "OUTN", "UP", "DN", "PS", "PSD", "PRD",
          "VREFP", "VREFN", "VCM", "VCMI", "IBIAS", "VDD", "VSS"]
 SUMMING = ("TOPP", "TOPN")
 CMC = "CMC"
-BIAS_LEVEL = "XOTA_VBP"
+BIAS_LEVEL = "IBIAS"
 DESIGN = ROOT / "akims" / "blocks" / "designs" / "ota_fc.toml"
 FIGURES = ["loop_db", "unity_mhz", "phase_margin_deg"]
 
@@ -34,7 +34,7 @@ IBIAS = "10u"
 LARGE_L = "1e15"
 SERVO_GAIN = 100
 SERVO_CLAMP = 0.2
-CMC_START = 0.68
+CMC_START = 0.71
 OUTPUT_TOLERANCE = 0.05
 FAILURES = re.compile(r"simulation\(s\) aborted|operating point failed|DC solution failed|no convergence",
                       re.IGNORECASE)

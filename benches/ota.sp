@@ -12,7 +12,7 @@
 * which leaves the operating point alone and holds an undriven output at AC ground. A larger
 * capacitor loses the output's current to round-off (1 F reads 0.15 fF of imbalance on the
 * symmetric schematic). Both capacitors stay at 0 F through the gain sweep, which they would short.
-.param vcmi=0.47 vcm=0.9 cload=0.35p
+.param vcmi=0.24 vcm=0.9 cload=0.35p
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
 VP1 p1 0 {vdd}
@@ -23,7 +23,7 @@ XDUT inp inn outp outn cmc vcm ibias p1 p2 vdd 0 ota_fc
 IBIAS vdd ibias 10u
 CLP outp 0 {cload}
 CLN outn 0 {cload}
-BCM cms 0 V = v(xdut.vbp) + 100*((v(outp) + v(outn))/2 - {vcm})
+BCM cms 0 V = v(ibias) + 100*((v(outp) + v(outn))/2 - {vcm})
 LCM cms cmc 1e15
 BDM dms 0 V = -100*(v(outp) - v(outn))
 LDM dms dm 1e15
@@ -43,7 +43,7 @@ XSWING sinp sinn soutp soutn scmc vcm sibias p1 p2 vdds 0 ota_fc
 ISBIAS vdds sibias 10u
 CSLP soutp 0 {cload}
 CSLN soutn 0 {cload}
-BSCM scms 0 V = v(xswing.vbp) + 100*((v(soutp) + v(soutn))/2 - {vcm})
+BSCM scms 0 V = v(sibias) + 100*((v(soutp) + v(soutn))/2 - {vcm})
 LSCM scms scmc 1e15
 BSDM sdms 0 V = -100*(v(soutp) - v(soutn) - 0.8)
 LSDM sdms sdm 1e15
@@ -54,7 +54,7 @@ VSACP sinp sinp_dc dc 0 ac 0.5
 VSACN sinn sinn_dc dc 0 ac -0.5
 
 * Start the servos near their answers, because the extracted netlist finds no operating point from zero
-.nodeset v(outp)=0.9 v(outn)=0.9 v(cmc)=0.68 v(soutp)=1.3 v(soutn)=0.5 v(scmc)=0.68
+.nodeset v(outp)=0.9 v(outn)=0.9 v(cmc)=0.71 v(soutp)=1.3 v(soutn)=0.5 v(scmc)=0.71
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 * The servos and the balance runs are those of the ota bench, with 1 pF per output and the outputs
 * at 0.9 V. The supply current is that of VDD at the operating point, and it includes the 10 uA of
 * IBIAS.
-.param vcmi=0.47 vcm=0.9 cload=1p
+.param vcmi=0.24 vcm=0.9 cload=1p
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
 VP1 p1 0 {vdd}
@@ -14,7 +14,7 @@ XDUT inp inn outp outn cmc vcm ibias p1 p2 vdd 0 ota_hold
 IBIAS vdd ibias 10u
 CLP outp 0 {cload}
 CLN outn 0 {cload}
-BCM cms 0 V = v(xdut.vbp) + 100*((v(outp) + v(outn))/2 - {vcm})
+BCM cms 0 V = v(ibias) + 100*((v(outp) + v(outn))/2 - {vcm})
 LCM cms cmc 1e15
 BDM dms 0 V = -100*(v(outp) - v(outn))
 LDM dms dm 1e15
@@ -29,7 +29,7 @@ CDRIVEP outp_drive outp 0
 CDRIVEN outn_drive outn 0
 
 * Start the servo near its answer, because the extracted netlist finds no operating point from zero
-.nodeset v(outp)=0.9 v(outn)=0.9 v(cmc)=0.68
+.nodeset v(outp)=0.9 v(outn)=0.9 v(cmc)=0.71
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 * XDUT redistributes. Four warm-up periods let the common mode settle, then eleven periods are
 * measured: full-scale steps of both signs, D = 0, both signs of D with both signs of input, and
 * zero output from full-scale input. benches/settle_post.py reads settle.dat.
-.param vcmi=0.47 vcm=0.9 vrefp=1.3 vrefn=0.5
+.param vcmi=0.24 vcm=0.9 vrefp=1.3 vrefn=0.5
 VDD vdd 0 {vdd}
 VDDN vddn 0 {vdd}
 VREFP vrefp 0 {vrefp}
@@ -41,8 +41,8 @@ XDUT inp inn outp outn up dn p1 p1d p2d vrefp vrefn vcm vcmi ibias vdd 0 dac_sta
 XNEXT outp outn nextp nextn 0 0 p2 p2d p1d vrefp vrefn vcm vcmi nbias vddn 0 dac_stage
 
 * Start both stages at the settled common mode
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmc)=0.68 v(xdut.topp)={vcmi} v(xdut.topn)={vcmi}
-+ v(nextp)=0.9 v(nextn)=0.9 v(xnext.cmc)=0.68 v(xnext.topp)={vcmi} v(xnext.topn)={vcmi}
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmc)=0.71 v(xdut.topp)={vcmi} v(xdut.topn)={vcmi}
++ v(nextp)=0.9 v(nextn)=0.9 v(xnext.cmc)=0.71 v(xnext.topp)={vcmi} v(xnext.topn)={vcmi}
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 * buffer and the reference buffers on the same supply would, and IBIAS is 10 uA from VDD. XNEXT
 * runs on the opposite phases as the next stage. The run covers 30 periods after the ramp, and
 * benches/startup_post.py reads startup.dat.
-.param vcmi=0.47 vcm=0.9 vrefp=1.3 vrefn=0.5
+.param vcmi=0.24 vcm=0.9 vrefp=1.3 vrefn=0.5
 VDD vdd 0 pwl(0 0 1u {vdd})
 VDDN vddn 0 pwl(0 0 1u {vdd})
 BREFP vrefp 0 V = {vrefp}*v(vdd)/{vdd}

@@ -18,7 +18,9 @@ SCRIPT = ROOT / "benches" / "loopgain.py"
 SMALL = CASES / "loop_stage.spice"
 FLAT = CASES / "loop_stage_flat.spice"
 STAGE = ROOT / "build" / "spice" / "dac_stage.spice"
-OUTPUT_NETS = ("OUTP", "B1P", "B2P")
+# The output, the bottom plates that the feedback switches join to it, and the refresh capacitor's bottom
+# plate that the CMFB's output switch joins to it
+OUTPUT_NETS = ("OUTP", "B1P", "B2P", "XOTA_CSPB")
 SUPPLY = 1.8
 
 # Ideal elements of the small stage in tests/cases

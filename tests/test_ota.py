@@ -46,7 +46,7 @@ def test_netlist_matches_golden(cell, cases):
     built = netlist(blocks.ota(cell, blocks.load_design(cell)))
     golden = (cases / f"{cell}.spice").read_text()
     print(f"{cell}: {len(built.splitlines())} lines against tests/cases/{cell}.spice")
-    assert built == golden
+    assert built == golden, "after an intended change, write the goldens again with: python3 -m tests.test_ota"
 
 
 def test_design_refusals(tmp_path):
@@ -210,3 +210,8 @@ def test_supply_current_against_branch_currents(tmp_path):
     branches = sum(abs(point[device]["id"]) for device in sources) * 1e6 + 10.0
     print(f"supply {supply:.2f} uA, sum of the PMOS sources and IBIAS {branches:.2f} uA")
     assert supply == pytest.approx(branches, rel=0.01)
+
+
+if __name__ == "__main__":
+    for name in ("ota_fc", "ota_hold"):
+        (ROOT / "tests" / "cases" / f"{name}.spice").write_text(netlist(blocks.ota(name, blocks.load_design(name))))

@@ -1,8 +1,9 @@
-# MIM placement and strap routing
+# MIM placement and strap routing, and spines of MOS rows
 
 import pytest
 
 from akims import placement, tiler
+from akims.layout.mos import NFET
 from akims.primitives.cap_array import (HOLD_GROUPS, HOLD_NETS, HOLD_PATTERN, HOLD_RATIO, STAGE_GROUPS,
                                         STAGE_NETS, STAGE_PATTERN, STAGE_RATIO)
 
@@ -74,3 +75,23 @@ def test_tabs_and_straps_never_touch_another_net(make):
             if other is not strap and other.lane == strap.lane:
                 assert strap.x1 + rules.track <= other.x0 or other.x1 + rules.track <= strap.x0
     print(f"{len(plan.straps)} straps in {1 + max(strap.lane for strap in plan.straps)} lanes, no contact")
+
+
+def leaving_rows():
+    units = [placement.MosUnit("MA", NFET, 1.0, 0.15, 1, {"d": "X", "g": "G", "s": "Y", "b": "VSS"}),
+             placement.MosUnit("MB", NFET, 1.0, 0.15, 1, {"d": "Z", "g": "G", "s": "Y", "b": "VSS"})]
+    return [units]
+
+
+def test_leaving_net_gets_a_spine_with_one_track():
+    plain = placement.plan_rows(leaving_rows(), {"VSS": "ptap"})
+    assert "X" not in plain.spines
+    leaving = placement.plan_rows(leaving_rows(), {"VSS": "ptap"}, leaving=["X"])
+    print(f"spines without leaving nets: {sorted(plain.spines)}, with X leaving: {sorted(leaving.spines)}")
+    assert "X" in leaving.spines and set(leaving.spines) - {"X"} == set(plain.spines)
+
+
+def test_leaving_net_without_a_track_is_refused():
+    with pytest.raises(tiler.PatternError, match="no track carries them"):
+        placement.plan_rows(leaving_rows(), {"VSS": "ptap"}, leaving=["NOWHERE"])
+    print("a leaving net that no row carries is refused")

@@ -19,9 +19,9 @@ PORTS = ["INP", "INN", "OUTP", "OUTN", "CMC", "VCM", "IBIAS", "P1", "P2", "VDD",
 DEVICES = {
     "MINP": (PFET, "FOLDN", "INP", "TAIL", "VDD"),
     "MINN": (PFET, "FOLDP", "INN", "TAIL", "VDD"),
-    "MTAIL": (PFET, "TAIL", "CMC", "VDD", "VDD"),
-    "MSINKP": (NFET, "FOLDP", "IBIAS", "VSS", "VSS"),
-    "MSINKN": (NFET, "FOLDN", "IBIAS", "VSS", "VSS"),
+    "MTAIL": (PFET, "TAIL", "VBP", "VDD", "VDD"),
+    "MSINKP": (NFET, "FOLDP", "CMC", "VSS", "VSS"),
+    "MSINKN": (NFET, "FOLDN", "CMC", "VSS", "VSS"),
     "MCASNP": (NFET, "OUTP", "VBNC", "FOLDP", "VSS"),
     "MCASNN": (NFET, "OUTN", "VBNC", "FOLDN", "VSS"),
     "MCASPP": (PFET, "OUTP", "VBPC", "SRCP", "VDD"),
@@ -52,18 +52,23 @@ CMFB_RATIO = {"CC": 1, "CS": 1}
 CMFB_NETS = {"CCP": ("CMC", "OUTP"), "CCN": ("CMC", "OUTN"), "CSP": ("CSPT", "CSPB"), "CSN": ("CSNT", "CSNB")}
 CMFB_PORTS = ["CMC", "OUTP", "OUTN", "CSPT", "CSPB", "CSNT", "CSNB", "VSS"]
 
-# CMFB switches (A, B, clock), P side first, in their order along the switch rows
+# CMFB switches (A, B, clock, role), P side first, in their order along the switch rows
+# The refresh capacitors store the sinks' bias level (the IBIAS diode) less VCM while P1 is high.
 SWITCHES = {
-    "MSOP": ("CSPB", "OUTP", "P2"),
-    "MSCP": ("CSPT", "CMC", "P2"),
-    "MSMP": ("CSPB", "VCM", "P1"),
-    "MSBP": ("CSPT", "VBP", "P1"),
-    "MSBN": ("CSNT", "VBP", "P1"),
-    "MSMN": ("CSNB", "VCM", "P1"),
-    "MSCN": ("CSNT", "CMC", "P2"),
-    "MSON": ("CSNB", "OUTN", "P2"),
+    "MSOP": ("CSPB", "OUTP", "P2", "output"),
+    "MSCP": ("CSPT", "CMC", "P2", "control"),
+    "MSMP": ("CSPB", "VCM", "P1", "common"),
+    "MSBP": ("CSPT", "IBIAS", "P1", "bias"),
+    "MSBN": ("CSNT", "IBIAS", "P1", "bias"),
+    "MSMN": ("CSNB", "VCM", "P1", "common"),
+    "MSCN": ("CSNT", "CMC", "P2", "control"),
+    "MSON": ("CSNB", "OUTN", "P2", "output"),
 }
+SWITCH_ROLES = ("output", "control", "common", "bias")
+SWITCH_KEYS = ("n_width", "n_fingers", "p_width", "p_fingers")
 INVERTERS = {"MINV1": ("P1", "P1B"), "MINV2": ("P2", "P2B")}
+SWITCH_LENGTH = 0.15
+MIN_WIDTH = 0.42
 
 # Spines on each side, innermost first, so that the two halves mirror each other
 SIDES = {
@@ -90,11 +95,12 @@ def load_design(name, folder=DESIGNS):
         design = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design {path} is garbled: {error}") from None
-    for key in ("devices", "capacitors", "switch"):
+    for key in ("devices", "capacitors", "switches", "inverters"):
         if key not in design:
             raise DesignError(f"design {path} has no [{key}] table")
     missing = [device for device in DEVICES if device not in design["devices"]]
     missing += [cap for cap in ("averaging", "refresh") if cap not in design["capacitors"]]
+    missing += [f"the {role} switch" for role in SWITCH_ROLES if role not in design["switches"]]
     if missing:
         raise DesignError(f"design {path} gives no size for {missing}")
     return design
@@ -130,10 +136,31 @@ def ended(row, start):
     return [dummy(f"MD{start}", first, left)] + row + [dummy(f"MD{start + 1}", last, right)]
 
 
+def switch_size(design, role):
+    """Return the nfet and pfet widths and finger counts of one switch role; a width of 0 leaves a device out."""
+    size = design["switches"][role] if role != "inverter" else design["inverters"]
+    try:
+        n_width, p_width = float(size["n_width"]), float(size["p_width"])
+        n_fingers, p_fingers = int(size["n_fingers"]), int(size["p_fingers"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"the {role} switch has a garbled size {size}") from error
+    if n_width <= 0 or p_width < 0 or n_fingers < 1 or p_fingers < 1:
+        raise DesignError(f"the {role} switch needs an nfet and whole fingers, and has {size}")
+    return n_width, n_fingers, p_width, p_fingers
+
+
+def inverted(clock):
+    return next(inverse for on, inverse in INVERTERS.values() if on == clock)
+
+
+def needs_inverter(design, clock):
+    """Return whether a phase drives a pfet or a control switch's charge-return nfet, which need its complement."""
+    return any(switch_size(design, role)[2] > 0 or role == "control"
+               for _, _, on, role in SWITCHES.values() if on == clock)
+
+
 def switch_rows(design):
-    switch = design["switch"]
-    n_width, p_width = float(switch["n_width"]), float(switch["p_width"])
-    length, p_fingers = float(switch["length"]), int(switch["p_fingers"])
+    """Return the nfet and pfet rows of the CMFB switches, with an inverter for each phase that drives a pfet."""
     nmos, pmos = [], []
     names = list(SWITCHES)
     half = len(names) // 2
@@ -141,15 +168,26 @@ def switch_rows(design):
     for name in order:
         if name in INVERTERS:
             clock, inverse = INVERTERS[name]
-            nmos.append(MosUnit(f"{name}N", NFET, n_width, length, 1, {"d": inverse, "g": clock, "s": "VSS", "b": "VSS"}))
-            pmos.append(MosUnit(f"{name}P", PFET, round(p_width / p_fingers, 3), length, p_fingers,
-                                {"d": inverse, "g": clock, "s": "VDD", "b": "VDD"}))
-            continue
-        a, b, clock = SWITCHES[name]
-        inverse = next(inverse for on, inverse in INVERTERS.values() if on == clock)
-        nmos.append(MosUnit(f"{name}N", NFET, n_width, length, 1, {"d": a, "g": clock, "s": b, "b": "VSS"}))
-        pmos.append(MosUnit(f"{name}P", PFET, round(p_width / p_fingers, 3), length, p_fingers,
-                            {"d": a, "g": inverse, "s": b, "b": "VDD"}))
+            if not needs_inverter(design, clock):
+                continue
+            a, b, gate, role = inverse, "VSS", clock, "inverter"
+            n_width, n_fingers, p_width, p_fingers = switch_size(design, "inverter")
+            p_nets = {"d": inverse, "g": clock, "s": "VDD", "b": "VDD"}
+        else:
+            a, b, gate, role = SWITCHES[name]
+            n_width, n_fingers, p_width, p_fingers = switch_size(design, role)
+            p_nets = {"d": a, "g": inverted(gate), "s": b, "b": "VDD"}
+        nmos.append(MosUnit(f"{name}N", NFET, round(n_width / n_fingers, 3), SWITCH_LENGTH, n_fingers,
+                            {"d": a, "g": gate, "s": b, "b": "VSS"}))
+
+        # Take back the channel charge that the control switch leaves on CMC as P2 falls
+        # The nfet of half the width turns on from P2B just after, and returns the charge when P2 rises
+        # again, so the settled level is not moved.
+        if role == "control":
+            nmos.append(MosUnit(f"{name}D", NFET, max(MIN_WIDTH, round(n_width / n_fingers / 2, 3)), SWITCH_LENGTH,
+                                n_fingers, {"d": b, "g": inverted(gate), "s": b, "b": "VSS"}))
+        if p_width:
+            pmos.append(MosUnit(f"{name}P", PFET, round(p_width / p_fingers, 3), SWITCH_LENGTH, p_fingers, p_nets))
     return nmos, pmos
 
 
@@ -212,7 +250,9 @@ def ota(name, design):
     left = min(strap.x0 for strap in caps_plan.straps)
     right = max(strap.x1 for strap in caps_plan.straps)
     bottom, top = caps_plan.ring[1], caps_plan.ring[3]
-    plan = placement.plan_rows(rows, RINGS, sides=SIDES, reserve=(right - left, top - bottom), bars=True)
+    leaving = sorted({strap.net for strap in caps_plan.straps} - set(RINGS))
+    plan = placement.plan_rows(rows, RINGS, sides=SIDES, reserve=(right - left, top - bottom), bars=True,
+                               leaving=leaving)
     cell = Cell(name, PORTS, role="ota")
     placement.draw_rows(cell, plan, RINGS)
 

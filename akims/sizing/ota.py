@@ -13,6 +13,7 @@ from akims import measure, tech
 from akims.blocks import ota as blocks
 from akims.circuit import netlist
 from akims.sizing import gmid
+from akims.sizing import switch as tables_of_switches
 
 SUPPLY = 1.8
 VCM = 0.9
@@ -26,6 +27,19 @@ FINGER_UM = 4.0             # widest finger drawn
 DIODE_FINGER_UM = 6.0       # widest finger of the cascode bias diodes
 DESIGN_CORNER = "tt"
 SLOW_CORNER = "ss_hot"
+
+# The crossing where the tail has least room: ss at -40 C and 1.62 V, read from the ss_cold tables
+CROSSING = {"name": "ss_cold_low", "process": "ss", "temp": -40, "supply": 1.62, "table": "ss_cold"}
+
+# CMFB switches: the high time of PSD and PRD at 10 MHz, and the time constants of a path in it
+PHASE_NS = 48.0
+PATH_TIME_CONSTANTS = 5
+REFRESH_PATH = ("common", "bias")
+SHARE_PATH = ("output", "control")
+SWITCH_FINGER_UM = 1.0
+MOST_NFET_FINGERS = 8
+MOST_PFET_FINGERS = 48
+INVERTER_FANOUT = 8
 
 
 class SizingError(ValueError):
@@ -47,7 +61,7 @@ class Target:
     gm_id: dict                     # gm/Id of each role at tt
     fold_margin: float              # VDS - VDSAT of the sinks and sources at mid-swing, tt
     capacitors: dict                # MIM side in um of the CMFB capacitors
-    switch: dict
+    inverter: dict                  # the inverters that drive the CMFB pfets
     gain_tt_db: float = 66.0
     gain_db: float = 62.0
     gain_swing_db: float = 60.0
@@ -64,7 +78,7 @@ TARGETS = {
         gm_id={"input": 14.0, "sink": 12.0, "ncas": 18.0, "source": 12.0, "pcas": 14.0},
         fold_margin=0.1,
         capacitors={"averaging": 4.0, "refresh": 4.0},
-        switch={"n_width": 0.42, "p_width": 0.84, "length": 0.15, "p_fingers": 1}),
+        inverter={"n_width": 0.42, "n_fingers": 1, "p_width": 0.84, "p_fingers": 1}),
     "ota_hold": Target(
         name="ota_hold", load_pf=1.0, feedback_pf=0.318, beta=0.58, slew_v=0.8,
         tail_ua=200.0, leg_ua=90.0, bias_ua={"vbp": 10.0, "vbpc": 10.0, "vbnc": 10.0},
@@ -73,12 +87,18 @@ TARGETS = {
         gm_id={"input": 14.0, "sink": 12.0, "ncas": 18.0, "source": 12.0, "pcas": 14.0},
         fold_margin=0.1,
         capacitors={"averaging": 6.0, "refresh": 6.0},
-        switch={"n_width": 0.42, "p_width": 0.84, "length": 0.15, "p_fingers": 1}),
+        inverter={"n_width": 0.42, "n_fingers": 1, "p_width": 0.84, "p_fingers": 1}),
 }
 
 
 def corners():
-    return [{"name": name, "process": process, "temp": temp} for name, process, temp in gmid.corners()]
+    return [{"name": name, "process": process, "temp": temp, "supply": SUPPLY} for name, process, temp in gmid.corners()]
+
+
+def crossings():
+    """Return the crossings of the switch tables, with their supplies."""
+    return [{"name": name, "process": process, "temp": temp, "supply": supply}
+            for name, process, temp, supply in tables_of_switches.CROSSINGS]
 
 
 # Table sizing
@@ -140,7 +160,7 @@ def size(target, tables):
     for name in ("MCASPP", "MCASPN"):
         device(name, target.leg_ua / pcas["id_w"], lengths["pcas"])
 
-    # Tail at the source density, so that the CMFB bias level is VBP
+    # Tail at the source density, so that it mirrors VBP at its own current
     tail_width = target.tail_ua / source["id_w"] * lengths["tail"] / lengths["source"]
     device("MTAIL", tail_width, lengths["tail"])
     tail_density = target.tail_ua / devices["MTAIL"]["w"]
@@ -172,31 +192,32 @@ def size(target, tables):
     device("MBNC", target.bias_ua["vbnc"] / diode["id_w"] * lengths["ncas_bias"] / 2.0, lengths["ncas_bias"],
            DIODE_FINGER_UM, 1)
 
-    # VCMI from the corner that leaves the tail least room
+    # VCMI from the corner or crossing that leaves the tail least room
     limits = {}
-    for corner in corners():
+    for corner in corners() + [CROSSING]:
         name = corner["name"]
-        p_table = tables["pfet", name]
+        p_table = tables["pfet", corner.get("table", name)]
         tail = vgs_at_density(p_table, lengths["tail"], 0.0, TAIL_DROP, tail_density)
-        room = SUPPLY - tail["vdsat"] - TAIL_MARGIN
-        pair_corner = vgs_at_density(p_table, lengths["input"], SUPPLY - room, 0.9, pair_density)
+        room = corner["supply"] - tail["vdsat"] - TAIL_MARGIN
+        pair_corner = vgs_at_density(p_table, lengths["input"], corner["supply"] - room, 0.9, pair_density)
         limits[name] = room - pair_corner["vgs"]
     binding = min(limits, key=limits.get)
     vcmi = math.floor(limits[binding] / VCMI_STEP + 1e-9) * VCMI_STEP
-    notes.update({"fold_v": fold, "source_drop_v": source_drop, "vcmi_corner": binding})
+    notes.update({"fold_v": fold, "source_drop_v": source_drop, "vcmi_corner": binding, "vcmi_limits": limits})
     return {
         "name": target.name,
         "vcmi": round(vcmi, 3),
         "devices": devices,
         "capacitors": dict(target.capacitors),
-        "switch": dict(target.switch),
+        "switches": {role: dict(PLACEHOLDER_SWITCH) for role in blocks.SWITCH_ROLES},
+        "inverters": dict(target.inverter),
         "notes": notes,
     }
 
 
 def trim(design, target, scratch, passes=2):
-    """Correct the cascode bias diodes and the tail at tt, so that the fold and source nodes sit where the
-    tables put them and the tail needs CMC at VBP."""
+    """Correct the cascode bias diodes and the sinks at tt, so that the fold and source nodes sit where the
+    tables put them and the sinks need CMC at the level of the IBIAS diode."""
     tt = next(corner for corner in corners() if corner["name"] == DESIGN_CORNER)
     for number in range(passes):
         spice = pathlib.Path(scratch) / design["name"] / f"trim{number}.spice"
@@ -212,15 +233,25 @@ def trim(design, target, scratch, passes=2):
             print(f"  trim {number + 1}: {node} VDS {abs(point[node]['vds']):.3f} V for {goal:.3f} V, "
                   f"{diode} now {size['w']:g} um", flush=True)
 
-        # Widen the tail until it needs CMC at VBP
-        # The switched-capacitor CMFB settles with CMC - VBP equal to the output common-mode error, so
-        # a tail that needs its gate below VBP leaves the outputs that far below VCM.
+        # Size the sinks so that they need CMC at the IBIAS diode's level
+        # The switched-capacitor CMFB settles with CMC less that level equal to the output common-mode
+        # error, so sinks that need CMC above it leave the outputs that far above VCM.
         offset = point["CMC"]["offset"]
-        gm_id = point["MTAIL"]["gm"] / abs(point["MTAIL"]["id"])
-        size = design["devices"]["MTAIL"]
-        size.update(fingers(size["w"] * math.exp(-offset * gm_id)))
-        print(f"  trim {number + 1}: CMC {offset * 1e3:+.2f} mV from VBP, MTAIL now {size['w']:g} um", flush=True)
+        gm_id = point["MSINKP"]["gm"] / abs(point["MSINKP"]["id"])
+        for name in ("MSINKP", "MSINKN"):
+            size = design["devices"][name]
+            size.update(fingers(size["w"] * math.exp(offset * gm_id)))
+        print(f"  trim {number + 1}: CMC {offset * 1e3:+.2f} mV from the sink bias, MSINKP and MSINKN now "
+              f"{design['devices']['MSINKP']['w']:g} um", flush=True)
     return design
+
+
+def format_value(value):
+    return str(value) if isinstance(value, int) else tech.format_um(value)
+
+
+def inline(size):
+    return "{ " + ", ".join(f"{key} = {format_value(size[key])}" for key in blocks.SWITCH_KEYS) + " }"
 
 
 def write_design(design, path):
@@ -231,14 +262,197 @@ def write_design(design, path):
              "",
              "[capacitors]"]
     lines += [f"{kind} = {side}" for kind, side in design["capacitors"].items()]
-    lines += ["", "[switch]"]
-    lines += [f"{key} = {value}" for key, value in design["switch"].items()]
+    lines += ["", "[switches]"]
+    for role in blocks.SWITCH_ROLES:
+        lines.append(f"{role} = {inline(design['switches'][role])}")
+    lines += ["", "[inverters]"]
+    lines += [f"{key} = {format_value(design['inverters'][key])}" for key in blocks.SWITCH_KEYS]
     lines += ["", "[devices]"]
     for name, device in design["devices"].items():
         lines.append(f"{name} = {{ w = {tech.format_um(device['w'])}, l = {tech.format_um(device['l'])}, "
                      f"nf = {device['nf']} }}")
     lines.append("")
     pathlib.Path(path).write_text("\n".join(lines))
+
+
+# CMFB switches
+
+LEVEL_BAND = 0.01           # V either side of a measured bias or CMC level, the start-up band
+PLACEHOLDER_SWITCH = {"n_width": 1.0, "n_fingers": 1, "p_width": 1.0, "p_fingers": 1}
+
+
+def refresh_farad(design):
+    side = float(design["capacitors"]["refresh"])
+    return tech.mim_capacitance_ff(side, side) * 1e-15
+
+
+def path_limit(design):
+    """Return the largest resistance of a CMFB path, whose time constant is a fifth of the phase."""
+    return PHASE_NS * 1e-9 / PATH_TIME_CONSTANTS / refresh_farad(design)
+
+
+def switch_candidates():
+    """Return every switch of 1 um fingers with an nfet and up to the largest counts, least width first."""
+    step = SWITCH_FINGER_UM
+    sizes = [tables_of_switches.Size(n * step, step, p * step, step)
+             for n in range(1, MOST_NFET_FINGERS + 1) for p in range(MOST_PFET_FINGERS + 1)]
+    return sorted(sizes, key=lambda size: (size.width, size.p_width))
+
+
+def role_ranges(levels):
+    """Return the voltages that each switch role passes, from the bias and CMC levels read at one corner."""
+    bias, cmc = levels["bias"], levels["cmc"]
+    return {"output": (VCM - SWING, VCM + SWING), "common": (VCM, VCM),
+            "bias": (bias - LEVEL_BAND, bias + LEVEL_BAND), "control": (cmc - LEVEL_BAND, cmc + LEVEL_BAND)}
+
+
+def choose_path(roles, resistances, limit, sizes):
+    """Return the pair of sizes whose summed resistance meets the limit everywhere, with the least width on
+    the second role's side and then the least total width.
+
+    The second role's switch opens onto a node that keeps its charge (CMC or the refresh capacitor's
+    top plate), so its channel charge sets the common-mode error, while the first one's lands on a driven
+    node. resistances maps each role to a list, one per size, of its worst resistance at each corner.
+    Pairs of equal widths are split by the lower worst sum. None comes back when no pair meets it.
+    """
+    first, second = roles
+    best = None
+    for other_index, other in enumerate(sizes):
+        if best and other.width > best[0][0] + 1e-9:
+            break
+        for index, size in enumerate(sizes):
+            key = (other.width, size.width + other.width)
+            if best and key[1] > best[0][1] + 1e-9:
+                break
+            worst = max(a + b for a, b in zip(resistances[first][index], resistances[second][other_index]))
+            if worst <= limit and (best is None or key[1] < best[0][1] - 1e-9 or worst < best[3]):
+                best = (key, size, other, worst)
+    return None if best is None else {first: best[1], second: best[2], "worst": best[3]}
+
+
+def size_switches(design, levels, tables):
+    """Size the CMFB switches from the on-resistance tables at the levels they pass at every corner and crossing."""
+    names = list(levels)
+    missing = [name for name in names if name not in tables]
+    if missing:
+        raise SizingError(f"no switch table for {missing}")
+    sizes = switch_candidates()
+    resistances = {}
+    for role in blocks.SWITCH_ROLES:
+        resistances[role] = [[tables[name].worst(size, *role_ranges(levels[name])[role]) for name in names]
+                             for size in sizes]
+    limit = path_limit(design)
+    chosen = {}
+    for path in (REFRESH_PATH, SHARE_PATH):
+        found = choose_path(path, resistances, limit, sizes)
+        if found is None:
+            raise SizingError(f"no {' and '.join(path)} switches of up to {MOST_NFET_FINGERS} nfet and "
+                              f"{MOST_PFET_FINGERS} pfet fingers keep the path under {limit / 1e3:.0f} kOhm")
+        chosen.update({role: found[role] for role in path})
+
+    # Report each path's time constant at every corner and crossing
+    farad = refresh_farad(design)
+    report = {}
+    for path in (REFRESH_PATH, SHARE_PATH):
+        indices = [sizes.index(chosen[role]) for role in path]
+        report[path] = {name: sum(resistances[role][index][column] for role, index in zip(path, indices)) * farad
+                        for column, name in enumerate(names)}
+    switches = {role: {"n_width": size.n_width, "n_fingers": round(size.n_width / size.n_finger),
+                       "p_width": size.p_width, "p_fingers": max(1, round(size.p_width / size.p_finger))}
+                for role, size in chosen.items()}
+    return switches, report
+
+
+def print_switches(design, levels, paths):
+    print(f"  CMFB switches for a path time constant of {PHASE_NS / PATH_TIME_CONSTANTS:g} ns with "
+          f"{refresh_farad(design) * 1e15:.1f} fF:", flush=True)
+    for role in (*blocks.SWITCH_ROLES, "inverter"):
+        size = design["switches"][role] if role != "inverter" else design["inverters"]
+        print(f"    {role:8} nfet {size['n_width']:g} um ({size['n_fingers']} fingers), "
+              f"pfet {size['p_width']:g} um ({size['p_fingers']} fingers)")
+    names = list(levels)
+    print("    " + f"{'':18}" + "".join(f"{name:>12}" for name in names))
+    print("    " + f"{'bias level (V)':18}" + "".join(f"{levels[name]['bias']:12.3f}" for name in names))
+    print("    " + f"{'CMC (V)':18}" + "".join(f"{levels[name]['cmc']:12.3f}" for name in names))
+    for path, times in paths.items():
+        label = f"{'+'.join(path)} (ns)"
+        print("    " + f"{label:18}" + "".join(f"{times[name] * 1e9:12.2f}" for name in names), flush=True)
+
+
+def size_inverters(switches, least):
+    """Return the inverter that drives the gates on one complement phase at the fanout, at least the least size.
+
+    The load is the widest of the two phases: the switch pfets on both halves and, on P2B, the
+    charge-return nfets of half the control switch's width.
+    """
+    loads = {}
+    for _, _, clock, role in blocks.SWITCHES.values():
+        size = switches[role]
+        loads[clock] = loads.get(clock, 0.0) + size["p_width"] + (size["n_width"] / 2 if role == "control" else 0.0)
+    width = max(loads.values()) / INVERTER_FANOUT / 3
+    if width <= least["n_width"]:
+        return dict(least)
+    n_fingers = math.ceil(width / SWITCH_FINGER_UM - 1e-9)
+    return {"n_width": n_fingers * SWITCH_FINGER_UM, "n_fingers": n_fingers,
+            "p_width": 2 * n_fingers * SWITCH_FINGER_UM, "p_fingers": 2 * n_fingers}
+
+
+def level_deck(spice, cell, design, target, corner):
+    """Operating point with the outputs at 0.9 V, printing the sinks' bias level and CMC."""
+    lines = open_loop_deck(spice, cell, design, target, corner)
+    lines = lines[:lines.index(".control")]
+    return lines + [".control", "set num_threads=1", "op",
+                    "let level_bias = v(ibias)", "let level_cmc = v(cmc)", "print level_bias level_cmc",
+                    ".endc", ".end", ""]
+
+
+def crossing_deck(spice, cell, design, target, corner):
+    """Operating point at a crossing with the outputs at 0.9 V, printing the margins of the tail and the pair."""
+    lines = open_loop_deck(spice, cell, design, target, corner)
+    lines = lines[:lines.index(".control")]
+    names = []
+    lines += [".control", "set num_threads=1", "op"]
+    for device in CROSSING_DEVICES:
+        for drawn in blocks.UNITS[device]:
+            instance = mos_instance(blocks.DEVICES[device][0], "xota", drawn)
+            names.append(f"m_{drawn.lower()}")
+            lines.append(f"let {names[-1]} = abs({instance}[vds]) - abs({instance}[vdsat])")
+    return lines + [f"print {' '.join(names)}", ".endc", ".end", ""]
+
+
+def crossing_margins(cell, design, target, scratch):
+    """Return the VDS - VDSAT of the tail and the pair at the crossing where the tail has least room."""
+    spice = pathlib.Path(scratch) / cell / f"{cell}_crossing.spice"
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(netlist(blocks.ota(cell, design)))
+    _, figures, _ = run_deck("crossing", spice, cell, design, target, CROSSING, scratch)
+    return {(CROSSING["name"], "the outputs at 0.9 V"): {name[2:].upper(): value for name, value in figures.items()}}
+
+
+def read_levels(cell, design, target, scratch, jobs):
+    """Return the bias and CMC levels of a design at every corner and crossing."""
+    spice = pathlib.Path(scratch) / cell / f"{cell}_levels.spice"
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(netlist(blocks.ota(cell, design)))
+    every = corners() + crossings()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_deck, "levels", spice, cell, design, target, corner, scratch) for corner in every]
+        found = [future.result() for future in futures]
+    levels = {name: {"bias": figures["level_bias"], "cmc": figures["level_cmc"]} for name, figures, _ in found}
+    return check_levels(cell, levels, every)
+
+
+def check_levels(cell, levels, every):
+    """Refuse levels outside the supply, which only a latched operating point gives."""
+    for corner in every:
+        level = levels.get(corner["name"])
+        if level is None:
+            raise SizingError(f"{cell} has no levels at {corner['name']}")
+        if not all(0 < value < corner["supply"] for value in level.values()):
+            raise SizingError(f"{cell} at {corner['name']} settles with the sinks' bias at {level['bias']:.3f} V and "
+                              f"CMC at {level['cmc']:.3f} V, outside the {corner['supply']:g} V supply, so its "
+                              f"operating point is wrong")
+    return levels
 
 
 # Saturation margins
@@ -268,6 +482,7 @@ def refuse(margins, limit=MARGIN_LIMIT):
 # Checks in ngspice
 
 LOOP_L = "1e15"
+CMC_START = 0.7
 SERVO_GAIN = 100
 STEP_V = 0.25
 RELEASE_NS = 1.0
@@ -283,9 +498,9 @@ def preamble(spice, cell, corner, title):
             f'.lib "{measure.model_library()}" {corner["process"]}',
             f'.include "{spice}"',
             f".temp {corner['temp']}",
-            f"VDD vdd 0 {SUPPLY}",
+            f"VDD vdd 0 {corner.get('supply', SUPPLY)}",
             f"VCM vcm 0 {VCM}",
-            "VP1 p1 0 1.8",
+            f"VP1 p1 0 {corner.get('supply', SUPPLY)}",
             "VP2 p2 0 0",
             "IB vdd ibias 10u",
             f"XOTA inp inn outp outn cmc vcm ibias p1 p2 vdd 0 {cell}"]
@@ -293,7 +508,7 @@ def preamble(spice, cell, corner, title):
 
 def servo(target):
     """Drive CMC through a large inductor from an ideal common-mode servo, and load the outputs."""
-    return [f"BCM cms 0 V = v(xota.vbp) + {SERVO_GAIN}*((v(outp)+v(outn))/2 - {VCM})",
+    return [f"BCM cms 0 V = v(ibias) + {SERVO_GAIN}*((v(outp)+v(outn))/2 - {VCM})",
             f"LCM cms cmc {LOOP_L}",
             f"CLP outp 0 {target.load_pf}p",
             f"CLN outn 0 {target.load_pf}p"]
@@ -312,9 +527,9 @@ def open_loop_deck(spice, cell, design, target, corner, end="mid"):
               "VACP inp inp_dc dc 0 ac 0.5",
               "VACN inn inn_dc dc 0 ac -0.5"]
 
-    # Start the ends from their output levels, because the servos do not converge from zero there
-    if end != "mid":
-        lines.append(f".nodeset v(outp)={VCM + vod / 2:.3f} v(outn)={VCM - vod / 2:.3f}")
+    # Start from the output levels and CMC near the sinks' bias, because the servos can settle in a
+    # latched state from zero
+    lines.append(f".nodeset v(outp)={VCM + vod / 2:.3f} v(outn)={VCM - vod / 2:.3f} v(cmc)={CMC_START}")
     lines += [".control", "set num_threads=1", "op"]
     if end == "mid":
         lines += ["let supply_ua = -i(vdd) * 1e6",
@@ -387,7 +602,7 @@ def slew_deck(spice, cell, design, target, corner):
         f"VSTARTP startp 0 {start_p:.3f}",
         f"VSTARTN startn 0 {start_n:.3f}",
         f"VCMI vcmi 0 {design['vcmi']}",
-        "BCM cms 0 V = v(xota.vbp)",
+        "BCM cms 0 V = v(ibias)",
         f"VRESET reset 0 pwl(0 1 {release} 1 {RELEASE_NS + 0.01}n 0)",
         ".model release sw vt=0.5 vh=0.1 ron=1 roff=1e15",
         "SOP outp startp reset 0 release",
@@ -423,7 +638,7 @@ def operating_point(spice, cell, design, target, corner, folder):
                 names.append(name)
                 lines.append(f"let {name} = {mos_instance(kind, 'xota', drawn)}[{parameter}]")
     lines += [f"print {' '.join(names[index:index + 6])}" for index in range(0, len(names), 6)]
-    lines += ["let cmc_offset = v(cmc) - v(xota.vbp)", "print cmc_offset"]
+    lines += ["let cmc_offset = v(cmc) - v(ibias)", "print cmc_offset"]
     lines += [".endc", ".end", ""]
     names.append("cmc_offset")
     figures = measure.read_figures(measure.run_ngspice("\n".join(lines), folder, "operating_point"), names)
@@ -437,12 +652,16 @@ def operating_point(spice, cell, design, target, corner, folder):
     return point
 
 
+CHECKS = ("mid", "high", "low", "loop", "slew")
+CROSSING_DEVICES = ("MTAIL", "MINP", "MINN")
 DECKS = {
     "mid": (open_loop_deck, ["supply_ua", "gain_mid_db", "gbw_hz"]),
     "high": (open_loop_deck, ["gain_swing_high_db"]),
     "low": (open_loop_deck, ["gain_swing_low_db"]),
     "loop": (loop_deck, ["loop_hz", "phase_margin_deg"]),
     "slew": (slew_deck, ["slew_ns"]),
+    "levels": (level_deck, ["level_bias", "level_cmc"]),
+    "crossing": (crossing_deck, [f"m_{drawn.lower()}" for device in CROSSING_DEVICES for drawn in blocks.UNITS[device]]),
 }
 FAILURES = re.compile(r"operating point failed|DC solution failed|simulation\(s\) aborted|timestep too small|"
                       r"meas\S* .* failed!|not available or has zero length", re.IGNORECASE)
@@ -489,7 +708,7 @@ def check(cell, design, target, scratch, jobs):
     margins = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_deck, kind, spice, cell, design, target, corner, scratch)
-                   for corner in corners() for kind in DECKS]
+                   for corner in corners() for kind in CHECKS]
         for future in futures:
             name, figures, found = future.result()
             results[name].update(figures)
@@ -565,8 +784,10 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown OTAs {unknown}; known: {sorted(TARGETS)}")
     try:
-        tables = {(device, corner["name"]): gmid.load(device, corner["name"], args.tables)
-                  for device in ("nfet", "pfet") for corner in corners()}
+        tables = {(device, name): gmid.load(device, name, args.tables)
+                  for device in ("nfet", "pfet") for name in [corner["name"] for corner in corners()] + [CROSSING["table"]]}
+        switch_tables = {corner["name"]: tables_of_switches.load(corner["name"])
+                         for corner in corners() + crossings()}
     except gmid.TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -578,8 +799,23 @@ def main(argv=None):
         print(f"sizing {cell}", flush=True)
         try:
             design = trim(size(target, tables), target, args.scratch)
-            print(f"  VCMI {design['vcmi']:.2f} V, set at {design['notes']['vcmi_corner']}", flush=True)
+            limits = ", ".join(f"{name} {value:.3f}" for name, value in design["notes"]["vcmi_limits"].items())
+            print(f"  VCMI {design['vcmi']:.2f} V, set at {design['notes']['vcmi_corner']} (highest VCMI that "
+                  f"leaves the tail {TAIL_MARGIN * 1e3:.0f} mV: {limits})", flush=True)
+
+            # Size the CMFB switches at the levels they pass
+            levels = read_levels(cell, design, target, args.scratch, args.jobs)
+            design["switches"], paths = size_switches(design, levels, switch_tables)
+            design["inverters"] = size_inverters(design["switches"], target.inverter)
+            print_switches(design, levels, paths)
+
+            # Check the tail and the pair where the tail has least room
+            crossing = crossing_margins(cell, design, target, args.scratch)
+            for (name, end), devices in crossing.items():
+                print(f"  {name} with {end}: " + ", ".join(f"{device} {value * 1e3:.0f} mV"
+                                                        for device, value in devices.items()), flush=True)
             results, margins = check(cell, design, target, args.scratch, args.jobs)
+            margins.update(crossing)
         except (SizingError, gmid.TableError, measure.MeasureError, blocks.DesignError) as error:
             print(f"error: {cell} could not be sized or checked: {error}", file=sys.stderr)
             return 1

@@ -3,7 +3,7 @@
 VREFP vrefp 0 1.3
 VREFN vrefn 0 0.5
 VCM vcm 0 0.9
-VCMI vcmi 0 0.47
+VCMI vcmi 0 0.24
 IBIAS vdd ibias 10u
 VP1 p1 0 pulse(0 1.8 0.95n 0.1n 0.1n 47.9n 100n)
 VP1D p1d 0 pulse(0 1.8 1.95n 0.1n 0.1n 47.9n 100n)
@@ -14,7 +14,7 @@ BINP inp 0 V = 0.9 + 0.2*sin(2*pi*3meg*time)
 BINN inn 0 V = 0.9 - 0.2*sin(2*pi*3meg*time)
 CLP outp 0 0.1p
 CLN outn 0 0.1p
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmc)=0.68 v(xdut.topp)=0.47 v(xdut.topn)=0.47
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmc)=0.71 v(xdut.topp)=0.24 v(xdut.topn)=0.24
 
 .control
 set num_threads=1
