@@ -4,10 +4,12 @@ Design review
 The table below follows the findings of the design review of the AKIMS plan.
 Findings 1 to 6 are serious and findings 7 to 13 are minor. Findings 14 to 19
 come from the second round of that review, on build steps 2 to 4, findings
-20 to 26 from its third round, on build steps 5 and 6, and the three cases R1
-to R3 come from a later reading of the plan and the specification, in which
-nothing was simulated. The AKIMS architecture carries the fix for each of
-findings 1 to 26, and this table carries the rule for each of R1 to R3.
+20 to 26 from its third round, on build steps 5 and 6, findings 27 to 30 from
+its fourth round, on the stage's supply rejection and its start-up at the
+low supply, and the three cases R1 to R3 come from a later reading of the
+plan and the specification, in which nothing was simulated. The AKIMS
+architecture carries the fix for each of findings 1 to 30, and this table
+carries the rule for each of R1 to R3.
 
 The project is in build step 5 of the AKIMS architecture (section Build
 order), with the stage built as a schematic and not yet drawn. It contains
@@ -16,9 +18,10 @@ MOS patterns, the MIM unit arrays ``cap_array`` and ``cap_array_hold``, the
 MOS device, the transmission gate ``tgate``, the driverless ``switch``, the
 logic gates, the mirror ``mirror``, the differential pair ``diff_pair``, the
 tap rings, the closed guard-ring rule, the gm/Id tables, the OTA sizing
-script, the switch on-resistance tables, ``ota_fc`` and ``ota_hold`` drawn
-and extracted with their benches, and the ``dac_stage`` schematic with its
-``settle``, ``startup`` and ``loopgain`` benches. For a finding that no part
+script, the switch on-resistance tables, ``ota_fc`` and ``ota_hold`` with
+their CMFB on the current sinks, drawn and extracted with their benches, and
+the ``dac_stage`` schematic with its ``settle``, ``startup`` and
+``loopgain`` benches and the ``psrr_stage`` study. For a finding that no part
 built so far covers, the
 table names the build step that will cover it and the row of
 ``signoff/pending`` that keeps it open until then. You can see the open rows
@@ -330,11 +333,11 @@ at the end of a ``make test`` run, which prints that list.
        the end of both phases, and the OTA relayout shields CMC.
      - ``dac_stage`` drives the CMFB's P1 from PSD and P2 from PRD. The
        ``startup`` bench prints ``cm_error_mv`` and
-       ``cm_error_sample_mv``, which read -4.6 mV to 3.5 mV and -1.8 mV to
-       14.1 mV at the five corners on the schematic (stage report,
-       2026-12-21), after the tail trim that centres the CMFB's offset. The
-       extracted figures and the shield of CMC come with the stage layout.
-       Open as ``dac:spec:cmfb_startup``.
+       ``cm_error_sample_mv``, which read -1.9 mV to 8.6 mV and 2.1 mV to
+       19.4 mV at the five corners on the schematic (stage report,
+       2026-12-21), with the CMFB on the sinks and the sinks trimmed to
+       centre its offset at tt. The extracted figures and the shield of CMC
+       come with the stage layout. Open as ``dac:spec:cmfb_startup``.
    * - 22, hold bench passed a stage 8 on the wrong phase
      - Driven like the settle bench, stage 8 samples with its reset switch
        closed exactly while the hold samples, so the hold copies zero and
@@ -360,8 +363,8 @@ at the end of a ``make test`` run, which prints that list.
        0.097 LSB at ff, 85 °C, 1.62 V and 0.095 LSB at ss, -40 °C, 1.62 V,
        where the VCM switch needed a 40 um pfet after three recorded runs.
        The switches take 3,217 um² of cells. Start-up at ss, -40 °C,
-       1.62 V stays unmet after three runs, because the tail is in triode
-       there, and is open as ``unbuilt:study:crossings``.
+       1.62 V was unmet after three runs, because the tail was in triode
+       there, and findings 28 and 29 mend it.
    * - 24, plain loop-gain deck cannot break the stage's loop
      - ``signoff`` supplies the cell and drops a deck's own copies, and the
        summing node is one net inside the stage.
@@ -392,6 +395,71 @@ at the end of a ``make test`` run, which prints that list.
        is moved.
      - Build step 7, clock, bias and pipeline. Open as
        ``unbuilt:cell:dac_pipeline`` and ``dac:spec:psrr``.
+   * - 27, CMFB on the PMOS tail puts the supply ripple on the output
+       common mode
+     - In the review's run, with 20 mV at 1 MHz on VDD and the clock and
+       codes riding it, CMC carried 20.1 mV, the output common mode
+       15.1 mV, and one stage read 58.4 dB at tt and 60.0 dB at ``ss_hot``.
+       Eight stages and a hold read 50.5 dB at the DAC output at tt, 0.5 dB
+       over the ``psrr`` row before any mismatch.
+     - not graded
+     - The CMFB controls the NMOS sinks, the refresh capacitors store the
+       sinks' bias level less VCM, and the tail is biased from VDD through
+       VBP. A ``psrr_stage`` bench prints the stage's figure, and the plan
+       budgets 66 dB for one stage.
+     - ``benches/psrr_stage.sp`` in ``signoff/dac_studies.toml``, run on
+       2026-12-21 outside CI: 58.0 dB to 60.2 dB with 15.1 mV of
+       common-mode ripple and 20.1 mV on CMC before the change, 66.8 dB to
+       78.3 dB with 0.44 mV or less and 0.17 mV after it, over the 66 dB
+       budget at every corner (stage report, section Supply rejection).
+       A half-ripple copy read a ratio of 0.492 at ``ss_hot``.
+       ``tests/test_cmfb.py`` checks that CMC drives only the sinks' gates
+       in both OTAs. The pipeline's rows stay open as ``dac:spec:psrr``.
+   * - 28, start-up missed at ss, -40 °C, 1.62 V with the tail in triode
+     - The input pair needs about 1.09 V from source to gate there, so with
+       VCMI at 0.47 V the tail had 55 mV across it against a VDSAT of
+       156 mV, and the output common mode ended 42 mV below VCM.
+     - not graded
+     - The sizing script checks the tail and the pair at that crossing and
+       chooses VCMI and the tail's size for both ``ff_cold`` and the
+       crossing. A miss after three recorded attempts stays in the
+       crossings row.
+     - ``make sizing`` sets VCMI at 0.24 V from that crossing with 100 mV
+       of tail margin in the tables, and refuses a design whose tail or
+       pair has under 50 mV there in ngspice (137 mV and 1.06 V for
+       ``ota_fc``), in the run of 2026-12-21. ``startup`` at that crossing
+       reads 8 cycles and -7.2 mV (stage report, section Crossings).
+   * - 29, CMFB switches in their dead zone at the low-supply crossing
+     - With the CMFB levels at the sinks' bias, about 0.76 V, a switch of
+       the least size measured 2.8 MOhm at 0.8 V there, a refresh path
+       needed about 70 ns against a 48 ns phase, and a rewired stage ended
+       12.9 mV off after 31 periods.
+     - not graded
+     - The CMFB switches of both OTAs are sized from the on-resistance
+       tables at the levels they pass, each path settling within a fifth of
+       a phase, with the sampling-phase error printed at tt, and
+       ``ota_hold`` gets a start-up run at the crossing.
+     - ``make sizing`` keeps each path's time constant within 9.6 ns at
+       every corner and crossing (9.3 ns to 9.6 ns at ss, -40 °C, 1.62 V),
+       and ``tests/test_cmfb.py`` compares that figure with a transient of
+       the same switches (7.57 ns against 8.23 ns). ``startup`` prints
+       ``cm_error_sample_mv`` of 8.8 mV at tt beside a settled 2.5 mV. With
+       the least switches the stage still ended 13.0 mV off there, and with
+       the sized ones it starts in 8 cycles. ``startup_hold`` starts
+       ``ota_hold`` in 15 cycles at -3.3 mV there (stage report, section
+       Crossings).
+   * - 30, area budget stale by about 7,000 um²
+     - The drawn cells already took 15,868 um² of the 20,000 um² row before
+       routing, and the OTA's 119 um height left about 91 um of width.
+     - not graded
+     - The budget carries the measured areas, the CMFB change reports both
+       OTAs' areas before and after under a 5 % cap for ``ota_fc``, and the
+       stage layout keeps its area breakdown.
+     - The OTA report gives ``ota_fc`` at 9,197 um² before and 9,111 um²
+       after, and ``ota_hold`` at 24,835 um² and 24,614 um², from ``signoff
+       run`` on 2026-12-21. The stage report's area table gives 15,782 um²
+       of cells before routing. Open as ``dac:spec:stage_area`` until the
+       stage is drawn.
    * - R1, INL gated without the circuit's own errors
      - A sample whose behavioural INL is 0.45 LSB at code 65, with the
        extracted pipeline 0.4 LSB further off the model at that code,

@@ -13,26 +13,41 @@ Circuit
 The input pair (MINP, MINN) has its n-well on VDD and folds into the sinks
 MSINKP and MSINKN. The NMOS cascodes MCASNP and MCASNN and the PMOS cascodes
 MCASPP and MCASPN meet at the outputs, and the PMOS sources MSRCP and MSRCN
-feed the PMOS cascodes. The tail MTAIL has its gate on CMC, the CMFB control
-node.
+feed the PMOS cascodes. The sinks have their gates on CMC, the CMFB control
+node, and the tail MTAIL has its gate on VBP.
 
-The bias has four branches. IBIAS enters the diode MBN, whose gate voltage
-drives the sinks and two more NMOS sinks. One of them (MBPSINK) sets the PMOS
-diode MBP, which gives VBP for the sources and for the CMFB bias level. The
+The bias has four branches. IBIAS enters the diode MBN, whose gate voltage is
+the sinks' bias level and drives two more NMOS sinks. One of them (MBPSINK)
+sets the PMOS diode MBP, which gives VBP for the tail and the sources. The
 other (MBPCSINK) feeds the long, narrow PMOS diode MBPC, which gives VBPC.
 The PMOS source MBNCSRC feeds the NMOS diode MBNC at L = 4 um, which gives
 VBNC. The two cascode diodes are sized so that the fold nodes and the source
 nodes sit at VDSAT plus 100 mV of their devices at tt.
 
-The CMFB is the usual two-capacitor scheme. One averaging MIM capacitor runs
-from each output to CMC. While P1 is high, each refresh capacitor is charged
-to VCM on its bottom plate and VBP on its top plate. While P2 is high, it is
-placed beside the averaging capacitor of its side, so CMC settles at VBP plus
-the output common-mode error. A rise of the output common mode raises CMC and
-cuts the tail current, which pulls the outputs down, so the loop needs no
-inversion. Each of the eight switches is a transmission gate at the least
-size of the ``tgate`` primitive (nfet 0.42 um, pfet 0.84 um, L 0.15 um), and
-one inverter for each phase drives the pfet gates.
+The CMFB is the usual two-capacitor scheme, acting on the sinks. One
+averaging MIM capacitor runs from each output to CMC. While P1 is high, each
+refresh capacitor is charged to VCM on its bottom plate and to the sinks'
+bias level (the IBIAS node) on its top plate. While P2 is high, it is placed
+beside the averaging capacitor of its side, so CMC settles at the sinks'
+bias level plus the output common-mode error. A rise of the output common
+mode raises CMC, and the sinks then pull the outputs down, so the loop needs
+no inversion. CMC and the level that the refresh capacitors store are both
+referred to VSS, like VCM, while the tail and the PMOS sources take their
+gate from a diode on VDD. A ripple on VDD therefore moves neither CMC nor
+the output common mode, where a CMFB on the tail had to move CMC with VDD
+and so carried the ripple onto the outputs through the averaging capacitors
+(design review finding 27).
+
+Each CMFB switch is an nfet, or an nfet beside a pfet, at L = 0.15 um. The
+switches that open onto CMC (control) and onto the refresh capacitor's top
+plate (bias) pass 0.67 V to 0.76 V, where an nfet alone conducts best and
+where the pfet is off at ss, -40 °C and 1.62 V. The switches on the VCM and
+output side (common and output) pass 0.9 V and 0.5 V to 1.3 V, and they
+need a wide pfet there. A charge-return nfet of half the control switch's
+width, with its drain and source on CMC and its gate on P2B, takes back the
+channel charge that the control switch leaves on CMC as P2 falls, and gives
+it back when P2 rises. It does not move the settled level. One inverter for
+each phase drives the pfet gates and the charge-return nfets.
 
 Sizing
 ------
@@ -40,14 +55,40 @@ Sizing
 ``akims/sizing/ota.py`` sizes each OTA from the gm/Id tables at tt, then
 corrects the two cascode bias diodes with two ngspice operating points,
 because the tables end at a VDS of 0.9 V and a diode sits above that. The
-same operating points widen the tail MTAIL until it needs its gate (CMC) at
-VBP. The CMFB settles with CMC - VBP equal to the output common-mode error,
-so a tail that needs CMC below VBP leaves the outputs that far below VCM (by
-4.1 mV for ``ota_fc`` and 4.9 mV for ``ota_hold`` at tt before the trim). It
-chooses VCMI at the corner that leaves the tail least room, with 100 mV
-between the tail's VDS and VDSAT. That corner is ``ff_cold`` for both OTAs,
-and VCMI is 0.47 V. The script then checks the written design in ngspice at
-every corner with four testbenches.
+same operating points size the sinks until they need CMC at the sinks' bias
+level at tt. The CMFB settles with CMC less that level equal to the output
+common-mode error, so sinks that need CMC above it leave the outputs that far
+above VCM. The tail is drawn at the density of the PMOS sources, so it
+mirrors VBP at its own current.
+
+The script chooses VCMI as the highest level that leaves the tail 100 mV
+between its VDS and VDSAT at every corner and at ss, -40 °C and 1.62 V, read
+from the ``ss_cold`` tables. That crossing binds: the input pair needs about
+1.1 V from source to gate there, and a VCMI of 0.47 V left the tail in
+triode (design review finding 28). VCMI is 0.24 V for both OTAs. The script
+then checks the tail and the pair in ngspice at that crossing and refuses a
+design under 50 mV there. With VCMI at 0.24 V the tail keeps 137 mV
+(``ota_fc``) and 116 mV (``ota_hold``), and the pair about 1.06 V.
+
+The CMFB switches are sized from the on-resistance tables of
+``akims/sizing/switch.py`` (see the switch sizing guide) at the levels that
+they pass at the five corners and the three crossings. The script reads the
+sinks' bias level and CMC from an operating point at each of them and takes
+10 mV either side. A refresh path (common and bias switches) and a share
+path (output and control switches) each put two switches in series with the
+refresh capacitor. The sum of the two resistances must keep the path's time
+constant within a fifth of the 48 ns phase (9.6 ns), so that five time
+constants fit in each phase and the path settles to 0.7 % of a step. Among
+the pairs that meet this at every corner and crossing, the script takes the
+least width on the control or bias side, whose channel charge stays on a node
+that keeps it, and then the least total width. The candidates have an nfet
+of 1 um to 8 um and a pfet of 0 um to 48 um, in fingers of 1 um. Each
+inverter is sized at a fanout of 8 from the heavier of the two complement
+phases, with the pfet twice the nfet and at least the least size of the
+``tgate`` primitive.
+
+The script then checks the written design in ngspice at every corner with
+four testbenches.
 
 - Open loop with the outputs at 0.9 V gives the gain and the supply current
   (with the 10 uA of IBIAS).
@@ -66,13 +107,10 @@ every corner with four testbenches.
   time that each output takes to move by the slew step into its load and the
   series feedback network, from its start level to 1.3 V or 0.5 V.
 
-``python3 -m akims.sizing.ota --extracted build/extracted`` runs the same loop
-testbench on the netlists that ``signoff extract signoff/dac.toml ota_fc
-ota_hold`` writes. Extraction lowers the loop unity-gain frequency by about
-12 %, so the tails were raised until the extracted loop also met 60 MHz at
-``ss_hot``. The choices below met every target in the runs listed under
-Results. The objective is the least current that meets them, so the currents
-were cut until a target was just met.
+You size both OTAs again with ``make sizing``, which rewrites both design
+files and prints the figures below. ``python3 -m akims.sizing.ota
+--extracted build/extracted`` runs the same loop testbench on the netlists
+that ``signoff extract signoff/dac.toml ota_fc ota_hold`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +162,8 @@ were cut until a target was just met.
      - even, the pair a multiple of 4
      - sources at both ends, so that rows share them and mirror
    * - CMFB capacitors, averaging and refresh
-     - 4 um x 4 um MIM (about 34 fF)
-     - 6 um x 6 um MIM (about 76 fF)
+     - 4 um x 4 um MIM (34.4 fF)
+     - 6 um x 6 um MIM (75.6 fF)
      -
 
 Sizes
@@ -144,11 +182,11 @@ have equal sizes, so only the P side is listed.
      - 18 / 0.25 / 8
      - 69.2 / 0.25 / 20
    * - MTAIL
-     - 86.57 / 1 / 22
-     - 333.48 / 1 / 84
+     - 81.62 / 1 / 22
+     - 313.6 / 1 / 80
    * - MSINKP
-     - 27.56 / 2 / 8
-     - 124.64 / 2 / 32
+     - 27.16 / 2 / 8
+     - 122.24 / 2 / 32
    * - MCASNP
      - 19.65 / 1 / 6
      - 110.6 / 1 / 28
@@ -171,6 +209,55 @@ have equal sizes, so only the P side is listed.
      - 1.115 / 4 / 1
      - 2.17 / 4 / 1
 
+The CMFB switches, in fingers of 1 um at L = 0.15 um. The phase is the CMFB
+phase that closes each switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Phase
+     - Joins
+     - ``ota_fc`` nfet / pfet (um)
+     - ``ota_hold`` nfet / pfet (um)
+   * - output (MSOP, MSON)
+     - P2
+     - refresh bottom plate to the output
+     - 6 / 10
+     - 8 / 35
+   * - control (MSCP, MSCN)
+     - P2
+     - refresh top plate to CMC
+     - 1 / none
+     - 2 / none
+   * - common (MSMP, MSMN)
+     - P1
+     - refresh bottom plate to VCM
+     - 1 / 9
+     - 1 / 21
+   * - bias (MSBP, MSBN)
+     - P1
+     - refresh top plate to the sinks' bias level
+     - 1 / none
+     - 2 / none
+   * - charge return (MSCPD, MSCND)
+     - P2B
+     - CMC to itself
+     - 0.5 / none
+     - 1 / none
+   * - inverters (MINV1, MINV2)
+     -
+     - P1 to P1B, P2 to P2B
+     - 1 / 2
+     - 3 / 6
+
+The path time constants with these sizes, from the sizing run below, are
+0.17 ns to 0.46 ns at the five corners, 1.0 ns to 2.9 ns at ``ss_cold``, 0.2 ns
+at ``ff_hot_low`` and 9.3 ns to 9.6 ns at ``ss_cold_low``, where both devices
+of a gate are near their threshold at 0.76 V and 0.9 V. The refresh
+capacitor of ``ota_hold`` is 2.2 times that of ``ota_fc``, so its switches
+are about twice as wide.
+
 Note that the kit's pfet bin at L = 2 um stops ngspice with a negative
 saturation velocity for some widths drawn in two or three fingers (4.43 um
 in two, 4.425 um in three), so the cascode bias diodes keep one finger.
@@ -181,19 +268,21 @@ Layout
 Each OTA is drawn from the same description as its schematic, as rows of
 units placed by ``akims.placement``. From the bottom, the NMOS rows hold the
 sinks with the NMOS bias devices, the NMOS cascodes with the VBNC diode, and
-the switch nfets. The PMOS rows sit in one n-well inside an n-tap ring and
-hold the switch pfets, the input pair as ``A B`` over ``B A`` (each device in
-two units), the tail between the VBP diode and the VBNC source, the PMOS
-sources around the VBPC diode, and the PMOS cascodes. Every matched row ends
-in a one-finger dummy on the net of the diffusion that it meets. Dummies
-beside the L = 0.25 um pair are drawn at L = 0.3 um, because a one-finger
-gate under 0.27 um needs a contact bar wider than itself and could not share
-the diffusion. The P half of every matched row is on the left and the N half
-on the right, and the spines of the P nets (OUTP, FOLDP, SRCP, INP and the
-P-side CMFB nets) are on the left at the same distances as the N nets on the
-right. The CMFB capacitors sit above the rows in a common-centroid array
-(``CCP CSN`` over ``CSP CCN``) with a ring of dummies and its own p-tap ring,
-and each strap is jumpered to its spine.
+the switch nfets with the charge-return nfets. The PMOS rows sit in one
+n-well inside an n-tap ring and hold the switch pfets, the input pair as
+``A B`` over ``B A`` (each device in two units), the tail between the VBP
+diode and the VBNC source, the PMOS sources around the VBPC diode, and the
+PMOS cascodes. Every matched row ends in a one-finger dummy on the net of
+the diffusion that it meets. Dummies beside the L = 0.25 um pair are drawn
+at L = 0.3 um, because a one-finger gate under 0.27 um needs a contact bar
+wider than itself and could not share the diffusion. The P half of every
+matched row is on the left and the N half on the right, and the spines of
+the P nets (OUTP, FOLDP, SRCP, INP and the P-side CMFB nets) are on the left
+at the same distances as the N nets on the right. The CMFB capacitors sit
+above the rows in a common-centroid array (``CCP CSN`` over ``CSP CCN``) with
+a ring of dummies and its own p-tap ring, and each strap is jumpered to its
+spine. The refresh capacitors' top plates now reach only the nfet row, so
+their nets are given a spine of their own to meet the straps.
 
 Tap bars run between neighbouring rows of one kind. Without them, Magic
 found diffusion more than 15 um from a tap in the middle of the rows (LU.2
@@ -201,10 +290,22 @@ and LU.3). Each bar stops 0.27 um short of its ring and is tied to it in li1,
 so the ring keeps one hole around every device, as the guard-ring rule
 requires. A p-tap ring tied to VSS closes around the whole OTA.
 
-In ``signoff run signoff/dac.toml --only drc,lvs`` and ``--only pex``, run on
-2026-12-21, both OTAs pass DRC, LVS (70 devices and 11 ports each) and
-extraction. ``ota_fc`` is 9,197 um² with 903 fF of wiring, and ``ota_hold`` is
-24,835 um² with 2,440 fF. The pictures below were drawn from the built GDS by
+In ``signoff run signoff/dac.toml`` on the committed designs, run on
+2026-12-21, both OTAs pass DRC, LVS (68 devices and 11 ports each) and
+extraction, and ``make check-rings`` passes on both. The areas before and
+after the CMFB moved to the sinks are these.
+
+============ ================= ================= ================
+cell         before (um²)      after (um²)       wiring after (fF)
+============ ================= ================= ================
+``ota_fc``   9,197             9,111             906
+``ota_hold`` 24,835            24,614            2,457
+============ ================= ================= ================
+
+The tail is no longer widened by a trim, so its row is lower, while the
+switch rows grew taller. ``ota_fc`` lost 1 % of its area.
+
+The pictures below were drawn from the built GDS by
 
 ::
 
@@ -220,12 +321,11 @@ extraction. ``ota_fc`` is 9,197 um² with 903 fF of wiring, and ``ota_hold`` is
 Results
 -------
 
-The sizing figures below are from ``python3 -m akims.sizing.ota`` (the
-command of ``make sizing``) run on 2026-12-21, on the schematic. Its designs
-differ from those before the tail trim only in MTAIL. The gain and swing-end
-gain are open-loop and differential, the loop figures are those of the
-feedback network above, the slew time is for the slew step of each OTA, and
-the current includes IBIAS.
+The sizing figures below are from ``make sizing`` run on 2026-12-21, on the
+schematic, which wrote both committed designs. The gain and swing-end gain
+are open-loop and differential, the loop figures are those of the feedback
+network above, the slew time is for the slew step of each OTA, and the
+current includes IBIAS.
 
 ``ota_fc``:
 
@@ -241,44 +341,44 @@ the current includes IBIAS.
      - Current (uA)
      - Least VDS - VDSAT
    * - tt
-     - 70.9
-     - 67.0
-     - 82.1
-     - 77.0
-     - 11.8
-     - 105.2
+     - 70.8
+     - 66.9
+     - 80.4
+     - 77.3
+     - 12.3
+     - 103.7
      - 97 mV, MSRCN
    * - ss_hot
-     - 70.7
-     - 64.2
-     - 73.6
-     - 77.6
-     - 11.9
-     - 106.5
+     - 70.5
+     - 64.1
+     - 71.7
+     - 77.9
+     - 12.3
+     - 104.8
      - 104 mV, MCASPN
    * - ff_cold
-     - 70.5
-     - 68.2
-     - 95.2
-     - 75.8
-     - 11.8
-     - 103.0
+     - 70.4
+     - 68.1
+     - 93.3
+     - 76.1
+     - 12.3
+     - 101.3
      - 78 mV, MSRCN
    * - sf
-     - 70.7
-     - 66.8
-     - 80.0
-     - 77.6
-     - 11.5
-     - 104.6
-     - 97 mV, MSRCN
+     - 70.5
+     - 66.7
+     - 81.5
+     - 77.4
+     - 12.0
+     - 105.6
+     - 97 mV, MSINKN
    * - fs
-     - 71.1
-     - 67.2
-     - 84.1
-     - 76.4
-     - 12.2
-     - 105.8
+     - 70.9
+     - 67.0
+     - 79.3
+     - 77.2
+     - 12.6
+     - 101.7
      - 96 mV, MSRCN
 
 ``ota_hold``:
@@ -295,51 +395,54 @@ the current includes IBIAS.
      - Current (uA)
      - Least VDS - VDSAT
    * - tt
-     - 68.8
-     - 65.6
-     - 79.6
-     - 78.3
-     - 12.4
-     - 415.8
+     - 68.6
+     - 65.5
+     - 77.5
+     - 78.6
+     - 12.7
+     - 406.9
      - 98 mV, MSRCN
    * - ss_hot
-     - 68.4
-     - 63.0
-     - 71.4
-     - 78.8
-     - 12.4
-     - 421.8
+     - 68.2
+     - 62.8
+     - 68.9
+     - 79.2
+     - 12.7
+     - 411.3
      - 106 mV, MSRCN
    * - ff_cold
-     - 68.7
-     - 66.8
-     - 92.5
-     - 77.2
-     - 12.3
-     - 407.0
+     - 68.6
+     - 66.7
+     - 90.8
+     - 77.4
+     - 12.8
+     - 400.1
      - 85 mV, MSINKN
    * - sf
-     - 68.4
-     - 65.3
-     - 78.0
-     - 78.6
-     - 12.2
-     - 411.3
+     - 68.3
+     - 65.2
+     - 77.4
+     - 78.8
+     - 12.6
+     - 407.8
      - 91 mV, MSRCN
    * - fs
-     - 69.1
-     - 65.8
-     - 81.3
-     - 77.9
-     - 12.5
-     - 420.3
-     - 102 mV, MSINKN
+     - 68.9
+     - 65.6
+     - 77.5
+     - 78.5
+     - 12.8
+     - 405.8
+     - 103 mV, MSINKN
 
-Every target is met at every corner. ``ota_hold`` draws about 415 uA, more
+Every target is met at every corner. ``ota_hold`` draws about 407 uA, more
 than the 300 uA of the architecture's estimate, because a 0.8 V step in 14 ns
 into 1 pF needs about 90 uA in each leg and a tail that keeps the loop at
 60 MHz after extraction. The hold has no current row, so its current is only
-printed.
+printed. Against the design with its CMFB on the tail, the gain moved by
+0.2 dB or less, and the current changed by -4.1 uA to +1.0 uA (``ota_fc``)
+and -14.5 uA to -3.5 uA (``ota_hold``), because the tail now mirrors VBP at
+its drawn ratio instead of taking the current that the CMFB set.
 
 The loop figures on the extracted netlists, from ``python3 -m
 akims.sizing.ota --extracted build/extracted`` after ``signoff extract`` of
@@ -354,43 +457,53 @@ the same designs, run on 2026-12-21:
      - ``ota_hold`` loop unity (MHz)
      - ``ota_hold`` phase margin (deg)
    * - tt
-     - 72.4
-     - 74.0
-     - 71.3
-     - 76.5
+     - 69.3
+     - 74.9
+     - 67.8
+     - 77.3
    * - ss_hot
-     - 64.6
-     - 74.1
-     - 63.4
-     - 76.8
+     - 61.1
+     - 75.3
+     - 60.0
+     - 77.7
    * - ff_cold
-     - 84.4
-     - 73.3
-     - 83.6
-     - 75.5
+     - 81.4
+     - 74.1
+     - 79.9
+     - 76.4
    * - sf
-     - 71.9
-     - 74.8
-     - 71.2
-     - 76.8
+     - 70.2
+     - 75.5
+     - 67.6
+     - 77.7
    * - fs
-     - 72.8
-     - 73.2
-     - 71.3
-     - 76.1
+     - 68.2
+     - 74.5
+     - 68.1
+     - 76.9
+
+Extraction lowers the loop unity-gain frequency by 13 % to 15 %. The larger
+CMFB switches add their junction capacitance to each output through the
+closed output switch, so the extracted figures at ``ss_hot`` fell from
+64.6 MHz to 61.1 MHz (``ota_fc``) and from 63.4 MHz to 60.0 MHz
+(``ota_hold``), which meets the 60 MHz target with no margin. The hold's
+loop is checked again at its own feedback factor with the hold.
 
 Bench figures
 -------------
 
 ``benches/ota.sp`` measures ``ota_fc`` in ``signoff`` with the CMFB in its P1
 state and 0.35 pF on each output, and ``benches/ota_hold.sp`` measures
-``ota_hold`` with 1 pF on each output. The tables give the schematic figure,
-then the extracted one, from ``signoff sim signoff/dac.toml ota --schematic``
-and ``signoff sim signoff/dac.toml ota`` (and the same for ``ota_hold``) on
-the same designs, run on 2026-12-21. The balance figures are the
-capacitance on INP less that on INN and on OUTP less that on OUTN, in fF,
-from the current that 1 V at 1 MHz drives into each node. The schematic is
-symmetric and reads under 0.001 fF, printed as 0.00.
+``ota_hold`` with 1 pF on each output. The bench's servo drives CMC through
+a large inductor from the sinks' bias level (the IBIAS node) plus 100 times
+the output common-mode error. You run a bench on the schematic with
+``signoff sim signoff/dac.toml ota --schematic`` and on the extracted
+netlist by leaving out ``--schematic`` (and the same for ``ota_hold``). The
+tables give the schematic figure, then the extracted one, from those
+commands on the same designs, run on 2026-12-21. The balance figures are the capacitance on
+INP less that on INN and on OUTP less that on OUTN, in fF, from the current
+that 1 V at 1 MHz drives into each node. The schematic is symmetric and
+reads under 0.001 fF, printed as 0.00.
 
 ``ota_fc`` (schematic / extracted):
 
@@ -406,45 +519,45 @@ symmetric and reads under 0.001 fF, printed as 0.00.
      - ``output_balance_ff``
      - ``cm_error_mv`` (extracted)
    * - tt
-     - 70.90 / 70.90
-     - 67.03 / 67.01
-     - 126.9 / 112.6
-     - 105.2 / 105.2
+     - 70.75 / 70.75
+     - 66.90 / 66.88
+     - 124.3 / 108.0
+     - 103.7 / 103.7
      - 0.00 / -0.48
-     - 0.00 / 1.17
+     - 0.00 / 4.99
      - -0.001
    * - ss_hot
-     - 70.69 / 70.67
-     - 64.23 / 64.33
-     - 111.8 / 98.9
-     - 106.5 / 106.0
+     - 70.50 / 70.48
+     - 64.06 / 64.16
+     - 109.0 / 93.8
+     - 104.8 / 103.8
      - 0.00 / -0.48
-     - 0.00 / 1.21
-     - -0.007
+     - 0.00 / 4.59
+     - -0.009
    * - ff_cold
-     - 70.52 / 70.58
-     - 68.23 / 68.23
-     - 149.4 / 133.2
-     - 103.0 / 103.7
+     - 70.41 / 70.46
+     - 68.13 / 68.12
+     - 146.2 / 128.7
+     - 101.3 / 102.6
      - 0.00 / -0.48
-     - 0.00 / 1.30
-     - -0.003
+     - 0.00 / 5.79
+     - 0.002
    * - sf
-     - 70.67 / 70.89
-     - 66.84 / 66.94
-     - 123.9 / 112.1
-     - 104.6 / 105.6
+     - 70.53 / 70.75
+     - 66.71 / 66.81
+     - 125.9 / 109.8
+     - 105.6 / 105.6
      - 0.00 / -0.48
-     - 0.00 / 1.13
-     - 0.022
+     - 0.00 / 5.00
+     - 0.014
    * - fs
-     - 71.11 / 70.90
-     - 67.20 / 67.07
-     - 129.8 / 112.9
-     - 105.8 / 104.8
-     - 0.00 / -0.49
-     - 0.00 / 1.29
-     - -0.025
+     - 70.94 / 70.74
+     - 67.03 / 66.92
+     - 122.5 / 106.1
+     - 101.7 / 101.7
+     - 0.00 / -0.48
+     - 0.00 / 4.99
+     - -0.017
 
 ``ota_hold`` (schematic / extracted):
 
@@ -458,56 +571,63 @@ symmetric and reads under 0.001 fF, printed as 0.00.
      - ``input_balance_ff``
      - ``output_balance_ff``
    * - tt
-     - 68.78 / 68.78
-     - 179.6 / 161.4
-     - 415.8 / 415.8
-     - 0.00 / -0.74
-     - 0.00 / 2.20
+     - 68.63 / 68.63
+     - 174.6 / 153.9
+     - 406.9 / 406.9
+     - 0.00 / -0.73
+     - 0.00 / 9.03
    * - ss_hot
-     - 68.37 / 68.33
-     - 158.9 / 141.6
-     - 421.8 / 420.1
-     - 0.00 / -0.74
-     - 0.00 / 2.80
+     - 68.17 / 68.14
+     - 153.3 / 134.4
+     - 411.3 / 410.6
+     - 0.00 / -0.73
+     - 0.00 / 6.92
    * - ff_cold
-     - 68.66 / 68.72
-     - 210.7 / 191.2
-     - 407.0 / 409.2
-     - 0.00 / -0.75
-     - 0.00 / 2.35
-   * - sf
-     - 68.42 / 68.53
-     - 176.2 / 161.9
-     - 411.3 / 414.8
-     - 0.00 / -0.75
-     - 0.00 / 2.08
-   * - fs
-     - 69.09 / 68.97
-     - 182.9 / 160.9
-     - 420.3 / 416.8
+     - 68.56 / 68.62
+     - 206.9 / 183.5
+     - 400.1 / 401.0
      - 0.00 / -0.74
-     - 0.00 / 2.74
+     - 0.00 / 13.21
+   * - sf
+     - 68.32 / 68.38
+     - 174.5 / 153.9
+     - 407.8 / 405.1
+     - 0.00 / -0.73
+     - 0.00 / 9.25
+   * - fs
+     - 68.90 / 68.82
+     - 174.4 / 153.8
+     - 405.8 / 408.5
+     - 0.00 / -0.73
+     - 0.00 / 8.84
 
 The ``ota_gain`` row is met on the extracted ``ota_fc`` at every corner, at
-70.58 dB or more in ``signoff sim signoff/dac.toml ota``. Extraction adds no
+70.46 dB or more in ``signoff run signoff/dac.toml``. Extraction adds no
 resistance (the cells use the default "c" parasitics), so the gain stays
-within 0.3 dB and the current within 1 %, while the unity-gain frequency
-falls by 8 % to 13 %. The layout is not perfectly symmetric. The outputs
-differ by 1.1 fF to 1.3 fF on ``ota_fc`` and by 2.1 fF to 2.8 fF on
-``ota_hold``, and the inputs by about 0.5 fF and 0.75 fF. Part of the output
-difference comes from the CMFB array, whose OUTP strap lies 3.2 um higher
-than its OUTN strap, so the OUTP spine runs further.
+within 0.3 dB and the current within 1.5 %, while the unity-gain frequency
+falls by 12 % to 14 %.
+
+The outputs are less balanced than before the change: 4.6 fF to 5.8 fF on
+``ota_fc`` (1.1 fF to 1.3 fF before) and 6.9 fF to 13.2 fF on ``ota_hold``
+(2.1 fF to 2.8 fF before). The extracted netlist of ``ota_fc`` shows where.
+The OUTP track runs beside the P1B track in both switch rows (4.6 fF from P1B
+to OUTP and none to OUTN), because the tracks of a row are ordered by name,
+and P1B, P2B, IBIAS and VBNC have their spines on the left while P1, P2 and
+VCM have theirs on the right. The wider switches lengthened those tracks.
+The inputs stay within 0.5 fF and 0.75 fF. Note that P1B changes 50 ns before
+the next stage samples, so its coupling is settled out when the output is
+read, but the clock lines' shield and track order belong to the OTA
+relayout that comes with the stage layout.
 
 Faults
 ------
 
 With the four cascodes of ``ota_fc`` cut to L = 0.15 um at their sized
-widths (``cascode_l_min``), the extracted bench gave 53.1 dB to 53.9 dB in
+widths (``cascode_l_min``), the extracted bench gave 52.9 dB to 53.7 dB in
 the faults check of ``signoff run`` on 2026-12-21, so the fault breaks the
-60 dB row. With
-the p-tap ring of the OTAs left out (``guard_ring_removed_ota``),
-``make check-rings`` exits with 2 and prints "no closed tap ring around the
-devices".
+60 dB row. With the p-tap ring of the OTAs left out
+(``guard_ring_removed_ota``), ``make check-rings`` exits with 2 and prints
+"no closed tap ring around the devices".
 
 Checks of the figures
 ---------------------
@@ -529,6 +649,22 @@ simulation.
 - The balance figures against 2 fF added from INP, INN, OUTP or OUTN to
   ground on the schematic at tt, each of which must move its figure by +2 fF
   or -2 fF within 10 %.
+
+``tests/test_cmfb.py`` checks the CMFB itself.
+
+- The time constant of each CMFB path at ``ss_cold_low`` from the switch
+  tables against a transient of the same two switches and the refresh
+  capacitor after a 10 mV step, within 15 % (refresh path 7.57 ns against
+  8.23 ns, share path 6.71 ns against 6.96 ns, at 0.9 V and the sinks' bias
+  level or CMC read from an operating point there).
+- In both OTA netlists CMC drives the gates of MSINKP and MSINKN and no
+  other gate, the tail's gate is VBP, only the control switches and their
+  charge-return nfets reach CMC through a channel, and the bias switches
+  pass the IBIAS node.
+- The path search just either side of its limit, with the worst corner
+  listed first and last, and with the width kept off the control or bias
+  side; a corner without a switch table; levels outside the supply; and the
+  inverter sized from the heavier phase, either phase.
 
 The VDS - VDSAT margins are the kit model's own VDSAT, read from ngspice, and
 no second calculation of them is made.

@@ -12,6 +12,8 @@ are switched to the output of their half, so the stage gives
 with Vref = V(VREFP) - V(VREFN) = 0.8 V. The stage is a schematic in this
 version. Its layout is not drawn yet, so ``signoff`` judges its rows on the
 schematic only and keeps the layout items open in ``signoff/pending``.
+This guide tells you how the stage works, how you run its benches and what
+you read from them.
 
 Circuit
 -------
@@ -24,8 +26,9 @@ passes DRC and LVS in ``signoff`` as a library cell.
 
 The top plates of the P half (C1P with C2P) form the summing node TOPP and
 drive the OTA's INN input, and TOPN drives INP. OUTP rises with INP, so the
-loop through each half's capacitors is negative. The CMFB of ``ota_fc``
-refreshes its capacitors on PSD (its P1) and shares them on PRD (its P2).
+loop through each half's capacitors is negative. The CMFB of ``ota_fc`` acts
+on the OTA's NMOS sinks. It refreshes its capacitors on PSD (its P1) and
+shares them on PRD (its P2).
 The opposite mapping lets the refresh edge's coupling onto CMC set the output
 common mode during redistribution, which is the phase whose end the next
 stage samples (design review finding 21).
@@ -64,7 +67,7 @@ PRD            in        delayed redistribution phase, closes the feedback
                          switches and shares the CMFB capacitors
 VREFP, VREFN   in        1.3 V and 0.5 V
 VCM            in        0.9 V, the output common mode
-VCMI           in        0.47 V, the OTA input common mode
+VCMI           in        0.24 V, the OTA input common mode
 IBIAS          in        10 uA into the pin
 VDD, VSS       supply    1.8 V and ground
 ============== ========= ===================================================
@@ -148,6 +151,11 @@ redistributes.
 Benches
 -------
 
+You run one bench on the schematic at the five corners with, for example,
+``signoff sim signoff/dac.toml settle --schematic``, and add ``--corner tt``
+to run one corner. ``signoff run signoff/dac.toml`` runs ``settle``,
+``startup`` and ``loopgain`` at every corner and judges the rows.
+
 ``settle`` (``benches/settle.sp``) drives the stage under test and a second
 ``dac_stage`` on the opposite phases as its load. Four warm-up periods are
 followed by eleven measured periods, which hold full-scale outputs of both
@@ -175,11 +183,39 @@ netlist that ``signoff`` supplies, moves the gates on TOPP and TOPN (the
 OTA's input pair) to TOPP_G and TOPN_G, and checks that nothing else moved.
 Its deck holds the switches in the redistribution state, loads each output
 with one unit capacitor, closes the output common mode with an ideal servo
-on CMC through 1e15 H, holds the output difference at zero with a second
-servo on the summing nodes' DC paths to VCMI, and breaks the loop between
-each summing net and its gate net with a voltage and a current injection,
-combined as 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti). It prints ``loop_db`` at
-1 kHz, ``unity_mhz`` and ``phase_margin_deg``.
+on CMC through 1e15 H from the sinks' bias level (the IBIAS node), holds the
+output difference at zero with a second servo on the summing nodes' DC paths
+to VCMI, and breaks the loop between each summing net and its gate net with
+a voltage and a current injection, combined as
+1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti). It prints ``loop_db`` at 1 kHz,
+``unity_mhz`` and ``phase_margin_deg``.
+
+``psrr_stage`` (``benches/psrr_stage.sp``) costs more CPU than CI can
+spare, so it lives in ``signoff/dac_studies.toml``, which includes
+``signoff/dac.toml``, and you run it with ``signoff sim
+signoff/dac_studies.toml psrr_stage --schematic``. It loads the stage with a
+second stage on the opposite phases, as ``settle`` does, and both run from
+VDD with a 20 mV sine at 1 MHz on it. The phases and the codes are scaled by
+the rippled VDD in the deck, as a buffer on that rail would drive them,
+while VREFP, VREFN, VCM, VCMI and both IBIAS currents are clean. Three
+transients of 3.05 us run one after the other at reltol 1e-6, at three
+constant levels: D = +1 with +0.8 V in, D = -1 with -0.8 V in, and D = 0
+with 0 V in. ``benches/psrr_stage_post.py`` reads the differential output,
+its common mode, CMC and VDD once a period, 0.1 ns before the next stage's
+PS falls through 90 %, which is where that stage's top plates open, over
+the two whole ripple periods after 1 us of warm-up. The switch's own kick
+moves the output by about 0.3 mV for 0.1 ns during that edge, so a reading
+at the edge's 50 % point would mix it into the tone. The script fits a
+constant, a linear drift and the 1 MHz sine and cosine to each set of
+samples, and prints ``psrr_db`` (the lowest of the three levels, ripple over
+output tone), ``psrr_pos_db``, ``psrr_neg_db``, ``psrr_zero_db``,
+``output_tone_uv`` of the lowest level, ``cm_ripple_mv`` and
+``cmc_ripple_mv`` (the largest 1 MHz amplitudes of the output common mode
+and of CMC over the three levels). One run of the five corners takes about
+8 minutes on five free cores. At reltol 1e-5 a run takes less than half
+that, but the simulator's own error of about 0.5 uV then moved the tone of
+``ss_hot`` (2.4 uV) by 1.5 dB. ``psrr_stage_half`` (``benches/psrr_stage_half.sp``)
+is the same bench at 10 mV of ripple, for the linearity check below.
 
 Results
 -------
@@ -193,94 +229,164 @@ on the same design gave the same row figures at the five corners.
 corner      ``error_lsb`` worst period  worst output ``supply_ua``  ``settle_``  ``cm_``      ``cm_error_``    ``loop_``  ``unity_`` phase
                                         (V)                         ``cycles``   ``error_mv`` ``sample_mv``    ``db``     ``mhz``     margin (deg)
 =========== ============= ============= ============ ============== ============ ============ ================ ========== =========== ===========
-tt          0.050         7             -0.8         107.9          6            -0.5         5.3              69.1       114.6       74.0
-ss_hot      0.053         15            -0.8         109.3          5            -0.4         2.9              69.1       98.0        75.7
-ff_cold     0.053         6             0.8          105.7          8            -1.7         8.0              68.4       143.2       70.7
-sf          0.051         7             -0.8         107.2          6            3.5          14.1             68.9       112.5       74.2
-fs          0.049         15            -0.8         108.7          7            -4.6         -1.8             69.2       116.2       73.2
+tt          0.050         5             -0.8         107.0          7            2.5          8.8              68.9       103.9       73.8
+ss_hot      0.051         5             -0.8         108.1          6            1.5          6.5              68.9       86.8        75.6
+ff_cold     0.063         14            0.8          104.6          8            3.5          11.7             68.3       130.3       70.8
+sf          0.055         5             -0.8         108.8          9            8.6          19.4             68.7       108.3       73.5
+fs          0.048         14            0.8          105.1          6            -1.9         2.1              69.1       100.4       74.1
 =========== ============= ============= ============ ============== ============ ============ ================ ========== =========== ===========
 
 The ``stage_settle`` row (at most 0.5 LSB at tt, ``ff_cold``, sf and fs),
 the ``stage_current`` row (at most 300 uA at every corner) and the
 ``cmfb_startup`` row (at most 20 cycles at every corner) are met on the
-schematic, and so are the stretch rows ``settle_slow`` (0.053 LSB at
-``ss_hot``) and ``phase_margin`` (at least 60 degrees).
+schematic, and so are the stretch rows ``settle_slow`` (0.051 LSB at
+``ss_hot``) and ``phase_margin`` (at least 60 degrees). The least start-up
+margin is at sf, where the common mode settles 8.6 mV above VCM, inside the
+10 mV band.
 
-The settled common-mode error at the end of redistribution follows the
-offset of the CMFB, which settles with CMC - VBP equal to the output
-common-mode error. In the ``ota`` bench, where an ideal servo sets CMC,
-CMC - VBP is the printed ``cm_error_mv`` times the servo gain of 100, and
-it agreed with the ``startup`` figure within 0.6 mV at the five corners
-(for example -4.0 mV against -4.6 mV at fs), in runs of both benches on
-2026-12-21. The sizing script trims the tail of ``ota_fc`` at tt so
-that it needs CMC at VBP. Before that trim the stage settled at -4.1 mV at
-tt, -8.3 mV at fs and -12.0 mV at ``ss_cold``, which missed the 10 mV band
-there. The common mode at the end of sampling sits 3 mV to 11 mV higher than
-it at every corner, in a phase that the next stage does not sample. The
-charge of the CMFB's share switches, which open onto CMC when PRD falls, is
-the likely cause, but no run has isolated it yet. Note that extraction adds
-coupling from the clock lines to CMC, so these figures will move once the
-stage is drawn.
+The settled common-mode error at the end of redistribution has two parts.
+The first is the offset of the CMFB, which settles with CMC less the sinks'
+bias level equal to the output common-mode error. In the ``ota`` bench,
+where an ideal servo sets CMC, that offset is the printed ``cm_error_mv``
+times the servo gain of 100: -0.1 mV at tt, -0.3 mV at ``ss_hot`` and
+``ff_cold``, 2.5 mV at sf and -2.8 mV at fs. The sizing script trims the
+sinks of ``ota_fc`` at tt so that the offset there is near zero. The second
+part is the channel charge that the refresh path's switches leave on the
+refresh capacitor as P1 falls, which adds 0.9 mV to 6.1 mV at the five
+corners. With every CMFB switch at the least size (nfet 0.42 um, pfet
+0.84 um) the ``startup`` figure and the offset agreed within 0.5 mV at tt
+and sf (-0.6 mV and 2.3 mV), in runs of both benches on 2026-12-21.
+
+The common mode at the end of sampling sits 4 mV to 11 mV higher, because
+the control switch opens onto CMC when PRD falls. The charge-return nfet of
+``ota_fc`` takes most of that charge back. In runs with the inverters at the
+least size, the common mode at the end of sampling read 26.9 mV at tt,
+39.5 mV at sf and 33.2 mV at ``ff_cold`` without it, and 9.1 mV, 19.9 mV and
+12.1 mV with it, while the settled figures moved by less than 0.1 mV. The
+next stage does not sample in that phase. Note that extraction adds coupling from the clock
+lines to CMC, so these figures will move once the stage is drawn.
 
 The error of 0.05 LSB at full scale is mostly the static error of the loop.
-The gain error of the stage, (V(+0.8) - V(-0.8)) / 1.6 V - 1, read -3.8e-4 at
-tt in ``tests/test_stage.py``, against -3.2e-4 to -4.9e-4 from
-1/(1 + A beta) with A between the ``ota`` bench's ``gain_db`` (70.9 dB) and
-``gain_swing_db`` (67.0 dB) and beta = 0.90.
+The gain error of the stage, (V(+0.8) - V(-0.8)) / 1.6 V - 1, is checked at
+tt in ``tests/test_stage.py`` against 1/(1 + A beta), with A between the
+``ota`` bench's ``gain_db`` and ``gain_swing_db`` and beta = 0.90.
+
+Supply rejection
+----------------
+
+A ripple on VDD reaches the output of a stage through its CMFB. With the
+CMFB on the PMOS tail, as in the previous version, the tail's gate (CMC) had
+to follow VDD to hold the tail current. The averaging capacitors then
+carried the same movement onto the output common mode, because the refresh
+capacitors correct CMC only once a period, and the output's asymmetry at
+full scale turned part of that common-mode ripple into a differential tone.
+With the CMFB on the NMOS sinks, CMC and the refresh level are referred to
+VSS, and the tail takes its gate from the VBP diode on VDD, so neither CMC
+nor the output common mode has to move with VDD (design review finding 27).
+
+You read the rejection with ``psrr_stage``. The table gives ``psrr_db`` of
+each level in dB, the output tone of the lowest level, the largest
+common-mode ripple and the ripple on CMC, before the change (the design of
+commit 6c97ab7, with its CMFB on the tail, in the same bench with VCMI at
+0.47 V and CMC started at 0.68 V, as that design needs) and after it (this
+version). Both were run with ``signoff sim signoff/dac_studies.toml
+psrr_stage --schematic`` at reltol 1e-6 on 2026-12-21. The D = 0 level has
+no differential tone on the symmetric schematic and reads near the numerical
+floor, 190 dB to 216 dB, so it is left out of the table.
+
+=========== ========== ========== ============== ============ ============ ========== ========== ============== ============ ============
+            before                                                         after
+----------- -------------------------------------------------------------- ------------------------------------------------------------
+corner      +0.8 V     -0.8 V     tone (uV)      CM ripple    CMC ripple   +0.8 V     -0.8 V     tone (uV)      CM ripple    CMC ripple
+                                                 (mV)         (mV)                                              (mV)         (mV)
+=========== ========== ========== ============== ============ ============ ========== ========== ============== ============ ============
+tt          58.5       58.5       23.9           15.09        20.12        70.4       70.5       6.0            0.35         0.17
+ss_hot      60.2       60.2       19.6           15.02        20.11        78.5       78.3       2.4            0.32         0.17
+ff_cold     58.4       58.4       24.0           15.37        20.13        66.9       66.8       9.2            0.44         0.16
+sf          58.0       58.0       25.3           15.20        20.15        75.9       75.9       3.2            0.44         0.17
+fs          59.5       59.5       21.2           15.06        20.10        67.2       67.2       8.8            0.38         0.16
+=========== ========== ========== ============== ============ ============ ========== ========== ============== ============ ============
+
+The stage's ``psrr_db`` rose from 58.0 dB to 60.2 dB to 66.8 dB to 78.3 dB,
+and the output common-mode ripple fell from about 15 mV to 0.44 mV or less,
+with 0.17 mV or less on CMC. The plan budgets 66 dB for one stage at every
+corner, and the least figure is 66.8 dB at ``ff_cold``, then 67.2 dB at fs.
+Part of the remaining tone is the loop's static error, which moves with the
+supply because the OTA's swing-end gain does. The ``ota`` bench at
+``ff_cold`` read 68.13 dB at 1.80 V and 68.19 dB at 1.82 V, which gives
+about 2.6 uV of the 9.2 uV at 0.8 V. The pipeline's ``psrr`` rows, which
+this budget serves, are judged at the DAC output in build step 7.
+
+The ``psrr_stage_half`` copy checks that the tone is linear in the ripple.
+At ``ss_hot`` the lowest level read 1.195 uV with 10 mV of ripple against
+2.427 uV with 20 mV on this version, a ratio of 0.492, and 9.59 uV against
+19.56 uV on the design before the change (at reltol 1e-5), a ratio of 0.490,
+both within 10 % of one half (``signoff sim signoff/dac_studies.toml
+psrr_stage_half --schematic --corner ss_hot``, 2026-12-21). The same check
+at reltol 1e-5 on this version read 1.258 uV against 2.896 uV, a ratio of
+0.434, because the simulator's own error was a fifth of the tone there. That
+miss is why the bench runs at reltol 1e-6, which cost about twice the time.
 
 Crossings
 ---------
 
 The ranges of the specification allow three more combinations for the
-stage, which ``signoff/dac_crossings.toml`` adds as corners. They are run
-outside CI with the same command as above. No row is judged at them, so
-their figures below are for the design's margin.
+stage, which ``signoff/dac_crossings.toml`` adds as corners. You run them
+with the same command as above on that file. No row is judged at them, so
+their figures below are for the design's margin, from runs on 2026-12-21 on
+the design of this version.
 
-=============== ============= ============= ================ ============ ============ ================ =========== ===========
+=============== ============= ============= ================ ============ ================ =========== =========== ===========
 crossing        ``error_lsb`` ``supply_ua`` ``settle_``      ``cm_``      ``cm_error_``    ``loop_db`` ``unity_``  phase
                                             ``cycles``       ``error_mv`` ``sample_mv``                ``mhz``     margin (deg)
-=============== ============= ============= ================ ============ ============ ================ =========== ===========
-ss_cold         0.065         106.3         14               -9.4         -5.9             70.3        153.7       64.9
-ff_hot_low      0.097         108.9         5                5.2          11.4             67.0        96.2        75.6
-ss_cold_low     0.095         105.2         32 (never)       -42.0        -449.0           69.9        128.3       35.0
-=============== ============= ============= ================ ============ ============ ================ =========== ===========
+=============== ============= ============= ================ ============ ================ =========== =========== ===========
+ss_cold         0.061         100.4         7                -4.3         -0.6             70.2        125.5       71.1
+ff_hot_low      0.092         110.8         7                4.3          8.3              66.8        92.6        74.9
+ss_cold_low     0.025         97.9          8                -7.2         -5.3             69.9        115.7       41.0
+=============== ============= ============= ================ ============ ================ =========== =========== ===========
 
-The settling error holds at every crossing. At ``ss_cold_low`` the VCM
-switch decided it, in three recorded runs of ``settle``:
+The output common mode now starts within 10 mV of VCM in 9 cycles or fewer
+at every corner and crossing. At ``ss_cold_low`` (ss, -40 °C, 1.62 V) two
+things had stopped it, and both were designed out (design review findings 28
+and 29). The input pair needs about 1.1 V from source to gate there, so with
+VCMI at 0.47 V the tail was in triode. The sizing script now sets VCMI at
+0.24 V from that crossing, and the tail keeps 137 mV there. Once the CMFB's
+levels moved to the sinks' bias (0.67 V to 0.76 V), the CMFB switches of the
+least size sat in the dead zone of both devices there, so the switches are
+now sized from the on-resistance tables (see the OTA report). Each change
+counts as an attempt, and the runs of ``startup`` at ``ss_cold_low`` were
+these.
 
-============================ ====================== =======================
-VCM switch (nfet, pfet)      ``error_lsb`` there     reason
-============================ ====================== =======================
-1 x 4 um, 1 x 1 um           7.81 (period 8, D = 0) about 570 kOhm at 0.9 V
-1 x 2 um, 122 x 1 um         0.089                  10 kOhm from the table
-1 x 2 um, 40 x 1 um          0.094                  kept, a third the area
-============================ ====================== =======================
+====================================================== ================= =============== ======================
+design                                                 ``settle_cycles`` ``cm_error_mv`` ``cm_error_sample_mv``
+====================================================== ================= =============== ======================
+CMFB on the tail, VCMI 0.47 V (previous version)       32 (never)        -42.0           -449.0
+CMFB on the sinks, VCMI 0.24 V, every switch least     32 (never)        -13.0           -20.0
+the same with the switches sized, no charge return     8                 -7.2            7.0
+the same with the charge-return nfet (this version)    8                 -7.2            -5.3
+====================================================== ================= =============== ======================
 
-The other switches are near their threshold at 0.9 V there too (feedback
-33 kOhm, input 67 kOhm), but the bench read at most 0.10 LSB in the periods
-that pass through them, and the feedback switches' pole costs phase margin
-(35 degrees) rather than settling.
+The settling error holds at every crossing, and it fell at ``ss_cold_low``
+from 0.095 LSB to 0.025 LSB, because the top-plate switches now pass 0.24 V.
+The VCM switch of the stage kept its 40 um pfet, which three recorded runs
+of ``settle`` at ``ss_cold_low`` chose in the previous version (1 x 4 um and
+1 x 1 um read 7.81 LSB on the D = 0 periods there, 1 x 2 um and 122 x 1 um
+read 0.089 LSB, and 1 x 2 um and 40 x 1 um, kept, 0.094 LSB). The phase
+margin at ``ss_cold_low`` is 41 degrees (35 degrees before), set by the
+feedback switches near their threshold there, and settling holds.
 
-Start-up fails at ``ss_cold_low``. At 1.62 V and -40 °C the input pair needs
-1.09 V from source to gate, so with VCMI at 0.47 V the operating point of the
-``ota`` bench leaves the tail 55 mV from source to drain against a VDSAT of
-156 mV. The tail in triode needs CMC far below VBP, and the bench reads
-CMC - VBP = -58 mV there (its ``cm_error_mv`` of -0.58 times the servo gain
-of 100), against -8 mV at ``ss_cold``. Three recorded runs of ``startup`` at
-``ss_cold_low``:
-
-================================== ================= =============== ===================
-design                             ``settle_cycles`` ``cm_error_mv`` ``cm_error_sample_mv``
-================================== ================= =============== ===================
-before the tail trim               32 (never)        -44.4           -469.9
-tail trimmed at tt (this version)  32 (never)        -42.0           -449.0
-tail trimmed, VCMI at 0.40 V       32 (never)        -19.8           -60.5
-================================== ================= =============== ===================
-
-A lower VCMI helps but does not reach the band, and it moves the point that
-the sizing script chose at ``ff_cold``. The case stays open under the
-crossings row of ``signoff/pending``. A VCMI that follows the supply, or a
-tail with a lower saturation voltage, is the next thing to try.
+``ota_hold`` got one start-up run at ``ss_cold_low``, because its 76 fF
+refresh capacitors double the time constant of its CMFB paths.
+``benches/startup_hold.sp`` (bench ``startup_hold`` in
+``signoff/dac_crossings.toml``, cell ``ota_hold``) ramps VDD as ``startup``
+does and puts ``ota_hold`` with 1 pF on each output into a flip-around
+network of the hold's capacitors, CA from each output to the opposite input
+and CS sampling VCM against VCMI on phase 1 and joined between input and
+output on phase 2, with ideal switches in the network so that the OTA's own
+CMFB switches are tested. It printed 15 cycles, -3.3 mV and -0.3 mV at the
+end of sampling at ``ss_cold_low``, and 11 cycles, 0.8 mV and 7.6 mV at tt
+(``signoff sim signoff/dac_crossings.toml startup_hold --schematic --corner
+ss_cold_low,tt``, 2026-12-21).
 
 Area
 ----
@@ -292,11 +398,11 @@ on this version.
 ======================== ============
 part                     area (um²)
 ======================== ============
-``ota_fc``               9,197
+``ota_fc``               9,111
 ``cap_array``            1,650
 15 switches              3,217
 13 gates                 1,804
-total before routing     15,868
+total before routing     15,782
 ======================== ============
 
 Most of a small cell's area is its two tap rings. Gates that share one ring
@@ -308,15 +414,28 @@ Tests
 ``tests/test_stage.py`` compares the stage's netlist with its golden file,
 checks that every pfet enable is made inside the stage, and runs the stage
 in ngspice at tt with UP and DN both high, where the peak current of VREFP
-and VREFN stayed at 0.64 uA and 0.23 uA, under the 1 uA of the test, against
-106 uA to 116 uA with one code high. It also runs the ``settle`` deck at tt outside ``signoff`` and
-checks the gain error against 1/(1 + A beta) within 30 % of that range, and
-``supply_ua`` against the ``ota`` bench's current plus the switch drivers'
-C V f within 20 % (107.9 uA against 105.2 uA and 6.5 uA for 360 fF of
-switch gates). ``tests/test_stage_post.py`` checks both post scripts on
-an ideal behavioural stage (``tests/cases/settle_ideal.sp``, which reads
-0.48 LSB with a 3 mV output offset and 0.512 LSB with 3.2 mV) and on
-synthetic common-mode waveforms. ``tests/test_loopgain.py`` checks the
-netlist edit and compares ``unity_mhz`` at tt with beta gm / (2 pi C_load),
-with C_load from the capacitors in the netlist and the MOS junction and
-overlap capacitance on the output nets from an operating point.
+and VREFN stayed at 0.56 uA and 0.25 uA, under the 1 uA of the test, against
+94 uA to 121 uA with one code high. It also runs the ``settle`` deck at tt
+outside ``signoff`` and checks the gain error against 1/(1 + A beta) within
+30 % of that range (-3.84e-4 against 3.2e-4 to 5.0e-4), and ``supply_ua``
+against the ``ota`` bench's current plus the switch drivers' C V f within
+20 % (106.95 uA against 103.66 uA and 6.48 uA for 360 fF of the stage's
+switch gates), in the run of 2026-12-21. ``tests/test_stage_post.py`` checks the settle and
+start-up post scripts on an ideal behavioural stage
+(``tests/cases/settle_ideal.sp``, which reads 0.48 LSB with a 3 mV output
+offset and 0.512 LSB with 3.2 mV) and on synthetic common-mode waveforms.
+``tests/test_psrr_post.py`` checks the supply-rejection post script on
+synthetic records. A 123.4 uV tone at 1 MHz reads back within 1 % on a
+constant level and on a drifting one, and with a 3 mV kick riding the supply
+during the next stage's PS edge. The lowest level is reported in every order
+of the three. A record short of whole ripple periods, a warm-up just either
+side of a disturbed sample, a missing level, a garbled line and too few
+samples a period each fail or read as they should, and the half-ripple deck
+must equal the full one but for its comments and its ripple.
+``tests/test_loopgain.py`` checks the netlist edit and compares
+``unity_mhz`` at tt with beta gm / (2 pi C_load), with C_load from the
+capacitors in the netlist and the MOS junction and overlap capacitance on
+the output nets, on the bottom plates that the feedback switches join to
+them and on the refresh capacitor's bottom plate that the CMFB's output
+switch joins to them (103.9 MHz against 145.4 MHz at tt, within the 30 % of
+the test, because the hand figure leaves out the OTA's inner nodes).

@@ -52,7 +52,7 @@ The top plate (`capm`, reached through `via3` from `met4`) is always the summing
 
 Every MOS cell sits in a closed p-tap ring tied to VSS, and its PMOS devices sit in an n-well inside a closed n-tap ring tied to VDD. A port is labelled on its `met1` spine where it has one, otherwise on its `met2` track, and VDD and VSS on their rings.
 
-In `signoff run signoff/dac.toml` on this version (2026-12-21), every drawn cell passes DRC, LVS and extraction. The areas are 1,650 um² (`cap_array`), 2,598 um² (`cap_array_hold`), 204 um² (`tgate`), 136 um² (`switch`), 121 um² (`inv`), 173 um² (`nand2`), 183 um² (`nor2`), 207 um² (`mirror`), 261 um² (`diff_pair`), 9,197 um² (`ota_fc`) and 24,835 um² (`ota_hold`). `dac_stage` has no layout yet, so `signoff` notes it and judges its rows on the schematic.
+In `signoff run signoff/dac.toml` on this version (2026-12-21), every drawn cell passes DRC, LVS and extraction. The areas are 1,650 um² (`cap_array`), 2,598 um² (`cap_array_hold`), 204 um² (`tgate`), 136 um² (`switch`), 121 um² (`inv`), 173 um² (`nand2`), 183 um² (`nor2`), 207 um² (`mirror`), 261 um² (`diff_pair`), 9,111 um² (`ota_fc`) and 24,614 um² (`ota_hold`). `dac_stage` has no layout yet, so `signoff` notes it and judges its rows on the schematic.
 
 ## Describing an array
 
@@ -99,26 +99,26 @@ rows = placement.rows_from_pattern(pattern, units)
 
 ## OTAs
 
-`ota_fc` and `ota_hold` are fully differential folded cascodes with a PMOS input pair (its well on VDD), NMOS folding sinks, PMOS current sources, a wide-swing cascode bias from the 10 uA IBIAS input, and a switched-capacitor CMFB. The CMFB has one averaging MIM capacitor from each output to CMC, which is the gate of the tail, and one refresh capacitor per side. While P1 is high, each refresh capacitor is charged between VCM and the bias level VBP. While P2 is high, it is placed beside the averaging capacitor, so CMC settles at VBP plus the output common-mode error. Each CMFB switch is a transmission gate at the `tgate` primitive's least size, and one inverter for each phase drives the pfet gates. P1 and P2 must not overlap.
+`ota_fc` and `ota_hold` are fully differential folded cascodes with a PMOS input pair (its well on VDD), NMOS folding sinks, PMOS current sources, a wide-swing cascode bias from the 10 uA IBIAS input, and a switched-capacitor CMFB on the sinks. The CMFB has one averaging MIM capacitor from each output to CMC, which is the gate of both sinks, and one refresh capacitor per side. While P1 is high, each refresh capacitor is charged between VCM and the sinks' bias level, the gate of the IBIAS diode. While P2 is high, it is placed beside the averaging capacitor, so CMC settles at that level plus the output common-mode error. The tail takes its gate from the VBP diode on VDD, so a ripple on VDD moves neither CMC nor the output common mode. The CMFB switches are sized from the switch on-resistance tables at the levels they pass, a charge-return nfet on CMC takes back the charge that the control switch leaves there, and one inverter for each phase drives the pfet gates. P1 and P2 must not overlap.
 
 | port | direction | description |
 |---|---|---|
-| INP, INN | in | inputs, at VCMI (0.47 V) |
+| INP, INN | in | inputs, at VCMI (0.24 V) |
 | OUTP, OUTN | out | outputs, 0.5 V to 1.3 V each; OUTP rises with INP |
-| CMC | inout | CMFB control node, the tail's gate; a port so that a testbench can reach it |
+| CMC | inout | CMFB control node, the gate of the NMOS sinks; a port so that a testbench can reach it |
 | VCM | in | output common-mode level, 0.9 V |
-| IBIAS | in | 10 uA into the pin; the NMOS bias diode sits on it |
+| IBIAS | in | 10 uA into the pin; the NMOS bias diode sits on it, and its level is the one that the refresh capacitors store |
 | P1, P2 | in | CMFB phases: P1 refreshes the refresh capacitors, P2 shares them with the averaging ones |
 | VDD, VSS | supply | 1.8 V and ground |
 
 The sizes come from `akims/sizing/ota.py`, which writes `akims/blocks/designs/ota_fc.toml` and `ota_hold.toml` (generated files, do not edit them) and checks each design in ngspice at every corner. The cell is built from that file by `akims/blocks/ota.py`. To size both again, run:
 
 ```
-make tables    # gm/Id tables of nfet_01v8 and pfet_01v8 at the five corners, into akims/sizing/tables/
+make tables    # gm/Id tables of nfet_01v8 and pfet_01v8 at the five corners and at ss, -40 C and ff, 85 C, into akims/sizing/tables/
 make sizing    # sizes both OTAs, writes their designs and prints one row per corner
 ```
 
-The sizing script refuses a design in which any transistor has less than 50 mV between VDS and VDSAT at any corner with the outputs at 0.5 V and 1.3 V, and it names the device and the corner. It also widens the tail at tt until the tail needs its gate (CMC) at the bias level VBP, because the switched-capacitor CMFB settles with CMC - VBP equal to the output common-mode error. `doc/ota.rst` gives the decisions, the sizes and the figures. The `ota` bench (`benches/ota.sp`) measures the open-loop gain of `ota_fc` with its CMFB capacitors in place, with the outputs at 0.9 V (`gain_db`) and at the swing ends (`gain_swing_db`), the unity-gain frequency into 0.35 pF per output (`gbw_mhz`), and the output common-mode error at DC (`cm_error_mv`). `signoff` judges the `ota_gain` row on the extracted `ota_fc`. The bench also prints the supply current (`supply_ua`) and the capacitance balance of the layout, `input_balance_ff` (INP less INN) and `output_balance_ff` (OUTP less OUTN), each from the current that 1 V at 1 MHz drives into the node. `benches/ota_hold.sp` prints the same figures for `ota_hold` with 1 pF per output, and no row uses them. `make test` prints both benches on the schematic and on the extracted netlists after `signoff run`.
+The sizing script refuses a design in which any transistor has less than 50 mV between VDS and VDSAT at any corner with the outputs at 0.5 V and 1.3 V, and it names the device and the corner. It sets VCMI from the corner or crossing that leaves the tail least room, which is ss at -40 °C and 1.62 V, and refuses a design whose tail or input pair has less than 50 mV there. It sizes the sinks at tt until they need CMC at the sinks' bias level, because the switched-capacitor CMFB settles with CMC less that level equal to the output common-mode error. It sizes the CMFB switches so that each path of two switches and the refresh capacitor has a time constant of at most a fifth of the 48 ns phase at every corner and crossing. `doc/ota.rst` gives the decisions, the sizes and the figures. The `ota` bench (`benches/ota.sp`) measures the open-loop gain of `ota_fc` with its CMFB capacitors in place, with the outputs at 0.9 V (`gain_db`) and at the swing ends (`gain_swing_db`), the unity-gain frequency into 0.35 pF per output (`gbw_mhz`), and the output common-mode error at DC (`cm_error_mv`). `signoff` judges the `ota_gain` row on the extracted `ota_fc`. The bench also prints the supply current (`supply_ua`) and the capacitance balance of the layout, `input_balance_ff` (INP less INN) and `output_balance_ff` (OUTP less OUTN), each from the current that 1 V at 1 MHz drives into the node. `benches/ota_hold.sp` prints the same figures for `ota_hold` with 1 pF per output, and no row uses them. `make test` prints both benches on the schematic and on the extracted netlists after `signoff run`.
 
 The layout is drawn from the same description as the schematic, as rows of units placed by `akims.placement`. From the bottom, the NMOS rows hold the folding sinks with the NMOS bias devices, the NMOS cascodes with the VBNC diode, and the CMFB switch nfets. The PMOS rows, in one n-well inside an n-tap ring, hold the switch pfets, the input pair as `A B` over `B A` on a common source, the tail with the VBP diode and the VBNC source, the PMOS sources with the VBPC diode, and the PMOS cascodes. Every matched row has a one-finger dummy at each end, and the P half of every matched row is placed on the left, mirrored by the N half on the right. The P nets (OUTP, FOLDP, SRCP, INP and the P-side CMFB nets) have their spines on the left, and the N nets sit at the same distances on the right. The CMFB capacitors sit above the rows in a common-centroid array (`CCP CSN` over `CSP CCN`) with its own p-tap ring, and their straps are jumpered to the spines. Tap bars run between neighbouring rows of one kind, tied to their ring in li1, because a tall block would otherwise leave diffusion more than 15 um from a tap (LU.2 and LU.3). A p-tap ring tied to VSS closes around the whole OTA, and the cell records the role `ota`, so the guard-ring rule checks it. `doc/ota.rst` shows both layouts.
 
@@ -132,11 +132,11 @@ The layout is drawn from the same description as the schematic, as rows of units
 | OUTP, OUTN | out | V(i) |
 | UP, DN | in | the code: UP alone for D = +1, DN alone for D = -1, neither for D = 0; held through the sampling phase |
 | PS, PSD, PRD | in | early sampling phase, delayed sampling phase, delayed redistribution phase; an odd stage samples while CLK is high |
-| VREFP, VREFN, VCM, VCMI | in | 1.3 V, 0.5 V, 0.9 V and 0.47 V |
+| VREFP, VREFN, VCM, VCMI | in | 1.3 V, 0.5 V, 0.9 V and 0.24 V |
 | IBIAS | in | 10 uA into the pin |
 | VDD, VSS | supply | |
 
-The switches are sized from tables of on-resistance against the voltage they pass, at the five corners and three crossings, which `make switches` writes into `akims/sizing/tables/switch/` (`doc/switches.rst`). Three benches run on the stage. `settle` (`benches/settle.sp` with `benches/settle_post.py`) loads the stage with a second `dac_stage` on the opposite phases and prints `error_lsb` and `supply_ua`. `startup` (`benches/startup.sp` with `benches/startup_post.py`) ramps VDD in 1 us and prints `settle_cycles` and the settled common-mode error at the end of both phases. `loopgain` (`benches/loopgain.py`) is a command that moves the input pair's gates off the summing nodes in a copy of the netlist and prints `loop_db`, `unity_mhz` and `phase_margin_deg`. On the schematic the stage meets the `stage_settle`, `stage_current` and `cmfb_startup` rows and the two stretch rows at every corner. `signoff/dac_crossings.toml` adds the crossings as corners for runs outside CI, for example `signoff sim signoff/dac_crossings.toml settle --schematic`. `doc/stage.rst` gives the circuit, the switch and gate tables, the phase timing and the figures of every corner and crossing.
+The switches are sized from tables of on-resistance against the voltage they pass, at the five corners and three crossings, which `make switches` writes into `akims/sizing/tables/switch/` (`doc/switches.rst`). Three benches run on the stage. `settle` (`benches/settle.sp` with `benches/settle_post.py`) loads the stage with a second `dac_stage` on the opposite phases and prints `error_lsb` and `supply_ua`. `startup` (`benches/startup.sp` with `benches/startup_post.py`) ramps VDD in 1 us and prints `settle_cycles` and the settled common-mode error at the end of both phases. `loopgain` (`benches/loopgain.py`) is a command that moves the input pair's gates off the summing nodes in a copy of the netlist and prints `loop_db`, `unity_mhz` and `phase_margin_deg`. On the schematic the stage meets the `stage_settle`, `stage_current` and `cmfb_startup` rows and the two stretch rows at every corner. `signoff/dac_crossings.toml` adds the crossings as corners for runs outside CI, for example `signoff sim signoff/dac_crossings.toml settle --schematic`, and holds `startup_hold` (`benches/startup_hold.sp`), a start-up run of `ota_hold` in a flip-around network of the hold's capacitors. `signoff/dac_studies.toml` holds the studies that cost more CPU than CI can spare: `psrr_stage` (`benches/psrr_stage.sp` with `benches/psrr_stage_post.py`) prints the stage's supply rejection at 1 MHz at three output levels, and `psrr_stage_half` is the same bench at half the ripple. Run them with `signoff sim signoff/dac_studies.toml psrr_stage --schematic`. `doc/stage.rst` gives the circuit, the switch and gate tables, the phase timing, the supply rejection and the figures of every corner and crossing.
 
 ## Guard-ring rule
 
@@ -168,6 +168,6 @@ Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, ad
 | `akims/checks/guard_ring.py` | the closed guard-ring rule |
 | `akims/measure.py` | ngspice runs for the tests and the sizing script |
 | `benches/` | `signoff` testbenches and their post scripts, and the `loopgain` command |
-| `signoff/` | `dac.toml`, the locked `dac.limits.toml`, and `pending` |
+| `signoff/` | `dac.toml`, the locked `dac.limits.toml`, `pending`, and the configurations run outside CI (`dac_crossings.toml`, `dac_studies.toml`) |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted patches |
 | `doc/` | design review table, the OTA report with its layout pictures, the stage report, the switch sizing guide, and `render_layout.py`, which draws the pictures |
