@@ -36,11 +36,15 @@ referred to VSS, like VCM, while the tail and the PMOS sources take their
 gate from a diode on VDD. A ripple on VDD therefore moves neither CMC nor
 the output common mode, where a CMFB on the tail had to move CMC with VDD
 and so carried the ripple onto the outputs through the averaging capacitors
-(design review finding 27).
+(design review finding 27). The CMFB controls all of each sink. A fixed part
+on the IBIAS node beside a smaller part on CMC would narrow the range of
+current that the CMFB can set, which a start-up from 0 V draws on, and it
+would gain nothing in supply rejection, because both parts would sit on
+levels referred to VSS.
 
 Each CMFB switch is an nfet, or an nfet beside a pfet, at L = 0.15 um. The
 switches that open onto CMC (control) and onto the refresh capacitor's top
-plate (bias) pass 0.67 V to 0.76 V, where an nfet alone conducts best and
+plate (bias) pass 0.67 V to 0.76 V, where an nfet alone is enough and
 where the pfet is off at ss, -40 °C and 1.62 V. The switches on the VCM and
 output side (common and output) pass 0.9 V and 0.5 V to 1.3 V, and they
 need a wide pfet there. A charge-return nfet of half the control switch's
