@@ -2,19 +2,16 @@
 
 import itertools
 import math
-import os
 import pathlib
-import re
-import subprocess
-import sys
 
 import pytest
+
+import post_scripts
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "psrr_stage_post.py"
 FULL_DECK = ROOT / "benches" / "psrr_stage.sp"
 HALF_DECK = ROOT / "benches" / "psrr_stage_half.sp"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 COLUMNS = ["time", "vout", "vocm", "cmc", "vdd", "ps_next"]
 FIGURES = ["psrr_db", "psrr_pos_db", "psrr_neg_db", "psrr_zero_db", "output_tone_uv", "cm_ripple_mv", "cmc_ripple_mv"]
 LEVELS = {"pos": 0.8, "neg": -0.8, "zero": 0.0}
@@ -28,25 +25,11 @@ STOP = 3050 * NS
 
 
 def post(*arguments, signoff_dir=None):
-    """Run the post script as signoff does and return its exit code and all it printed."""
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if signoff_dir:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    return result.returncode, result.stdout + result.stderr
+    return post_scripts.post(SCRIPT, *arguments, signoff_dir=signoff_dir)
 
 
 def figures(text):
-    """Return the 'name = number' lines as signoff would read them, requiring exactly the bench's figures."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            assert match.group(1) not in found, f"{match.group(1)} is printed twice"
-            found[match.group(1)] = float(match.group(2))
-    assert sorted(found) == sorted(FIGURES), f"judged lines {sorted(found)}, expected {sorted(FIGURES)}"
-    return found
+    return post_scripts.figures(text, FIGURES)
 
 
 def ps_next(instant, skip=()):

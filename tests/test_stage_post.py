@@ -1,20 +1,17 @@
 # Settle and startup post scripts of the 2-C stage
 
-import os
 import pathlib
 import re
-import subprocess
-import sys
 
 import pytest
 
 from akims import measure
+from post_scripts import figures, post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SETTLE = ROOT / "benches" / "settle_post.py"
 STARTUP = ROOT / "benches" / "startup_post.py"
 DECK = ROOT / "tests" / "cases" / "settle_ideal.sp"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 SETTLE_COLUMNS = ["time", "vin", "vout", "vref", "up", "dn", "psd", "prd", "vdd"]
 STARTUP_COLUMNS = ["time", "vocm", "vcm", "psd", "prd", "vdd"]
 LSB = 6.25e-3
@@ -22,28 +19,6 @@ VDD = 1.8
 VCM = 0.9
 VREF = 0.8
 NS = 1e-9
-
-
-def post(script, *arguments, signoff_dir=None):
-    """Run a post script as signoff does and return its exit code and all it printed."""
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if signoff_dir:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    result = subprocess.run([sys.executable, str(script), *map(str, arguments)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    return result.returncode, result.stdout + result.stderr
-
-
-def figures(text, names):
-    """Return the 'name = number' lines as signoff would read them, requiring exactly the given names."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            assert match.group(1) not in found, f"{match.group(1)} is printed twice"
-            found[match.group(1)] = float(match.group(2))
-    assert sorted(found) == sorted(names), f"judged lines {sorted(found)}, expected {sorted(names)}"
-    return found
 
 
 def level(points, instant):
