@@ -270,7 +270,7 @@ Layout
 ------
 
 Each OTA is drawn from the same description as its schematic, as rows of
-units placed by ``akims.placement``. From the bottom, the NMOS rows hold the
+units placed by ``akims.placement.mos_rows``. From the bottom, the NMOS rows hold the
 sinks with the NMOS bias devices, the NMOS cascodes with the VBNC diode, and
 the switch nfets with the charge-return nfets. The PMOS rows sit in one
 n-well inside an n-tap ring and hold the switch pfets, the input pair as

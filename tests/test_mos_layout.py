@@ -3,10 +3,11 @@
 import klayout.db as db
 import pytest
 
-from akims import placement, tech, tiler
+from akims import tech, tiler
+from akims.placement import mos_rows
 from akims.circuit import Cell, CircuitError, netlist
 from akims.layout import mos
-from akims.placement import MosUnit
+from akims.placement.mos_rows import MosUnit
 from akims.primitives import mos_cells
 
 
@@ -64,10 +65,10 @@ def pair_units(width=2.0):
 
 def test_units_share_sources_and_part_elsewhere():
     pattern = tiler.parse_mos("D A B D", {"A": ("A",), "B": ("B",)}, {"A": 1, "B": 1}, centroid_limit=0.5)
-    row = placement.rows_from_pattern(pattern, pair_units())[0]
-    xs = placement.place_row(row, placement.MosRules())
+    row = mos_rows.rows_from_pattern(pattern, pair_units())[0]
+    xs = mos_rows.place_row(row, mos_rows.MosRules())
     steps = [after - before for before, after in zip(xs, xs[1:])]
-    extents = [placement.unit_geometry(unit).extent for unit in row]
+    extents = [mos_rows.unit_geometry(unit).extent for unit in row]
     print(f"units {[unit.name for unit in row]} at {xs}")
     assert steps == [extent - mos.SD for extent in extents[:-1]]
     assert [unit.nets["g"] for unit in row] == ["S", "INP", "INN", "S"]
@@ -75,27 +76,27 @@ def test_units_share_sources_and_part_elsewhere():
     # Odd units meet drain to source, so they get their own diffusions
     odd = [MosUnit("M1", mos.NFET, 1.0, 0.5, 1, {"d": "X", "g": "G", "s": "S", "b": "VSS"}),
            MosUnit("M2", mos.NFET, 1.0, 0.5, 1, {"d": "Y", "g": "G", "s": "S", "b": "VSS"})]
-    xs = placement.place_row(odd, placement.MosRules())
-    assert xs[1] - xs[0] == placement.unit_geometry(odd[0]).extent + placement.MosRules().gap
+    xs = mos_rows.place_row(odd, mos_rows.MosRules())
+    assert xs[1] - xs[0] == mos_rows.unit_geometry(odd[0]).extent + mos_rows.MosRules().gap
 
 
 def test_refuses_dummy_between_nets():
     pattern = tiler.parse_mos("D A D B D", {"A": ("A",), "B": ("B",)}, {"A": 1, "B": 1}, centroid_limit=1)
     units = pair_units()
     units["B"].nets["s"] = "T"
-    refusal(lambda: placement.rows_from_pattern(pattern, units), "dummy 3 sits between the nets ['S', 'T']")
+    refusal(lambda: mos_rows.rows_from_pattern(pattern, units), "dummy 3 sits between the nets ['S', 'T']")
 
 
 def test_refuses_mixed_row():
     units = [MosUnit("M1", mos.NFET, 1.0, 0.5, 2, {"d": "X", "g": "G", "s": "S", "b": "VSS"}),
              MosUnit("M2", mos.PFET, 1.0, 0.5, 2, {"d": "Y", "g": "G", "s": "S", "b": "VDD"})]
-    refusal(lambda: placement.plan_rows([units], {"VSS": "ptap", "VDD": "ntap"}), "row 1 mixes")
+    refusal(lambda: mos_rows.plan_rows([units], {"VSS": "ptap", "VDD": "ntap"}), "row 1 mixes")
 
 
 def test_matched_drains_have_equal_strip_lengths():
     pattern = tiler.parse_mos(mos_cells.PAIR_PATTERN, mos_cells.PAIR_GROUPS, mos_cells.PAIR_RATIO)
-    rows = placement.rows_from_pattern(pattern, pair_units())
-    plan = placement.plan_rows(rows, {"VDD": "ntap", "VSS": "ptap"})
+    rows = mos_rows.rows_from_pattern(pattern, pair_units())
+    plan = mos_rows.plan_rows(rows, {"VDD": "ntap", "VSS": "ptap"})
     depth = {}
     for track in plan.tracks:
         if track.side == "below":

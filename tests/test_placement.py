@@ -2,7 +2,8 @@
 
 import pytest
 
-from akims import placement, tiler
+from akims import tiler
+from akims.placement import mos_rows, straps
 from akims.layout.mos import NFET
 from akims.primitives.cap_array import (HOLD_GROUPS, HOLD_NETS, HOLD_PATTERN, HOLD_RATIO, STAGE_GROUPS,
                                         STAGE_NETS, STAGE_PATTERN, STAGE_RATIO)
@@ -12,7 +13,7 @@ def test_router_refuses_deep_core():
     text = "D D D D\nD A B D\nD B A D\nD A B D\nD B A D\nD D D D"
     pattern = tiler.parse(text, {"A": ("A",), "B": ("B",)}, {"A": 1, "B": 1})
     with pytest.raises(tiler.PatternError) as caught:
-        placement.plan(pattern, placement.Unit(7100, 7100, 140), {"A": ("TA", "BA"), "B": ("TB", "BB")})
+        straps.plan(pattern, straps.Unit(7100, 7100, 140), {"A": ("TA", "BA"), "B": ("TB", "BB")})
     print(f"refused: {caught.value}")
     assert "one or two rows, not 4" in str(caught.value)
 
@@ -20,7 +21,7 @@ def test_router_refuses_deep_core():
 def test_router_refuses_mos_pattern():
     pattern = tiler.parse_mos("D A B B A D", {"A": ("A",), "B": ("B",)}, {"A": 1, "B": 1})
     with pytest.raises(tiler.PatternError) as caught:
-        placement.plan(pattern, placement.Unit(7100, 7100, 140), {"A": ("TA", "BA"), "B": ("TB", "BB")})
+        straps.plan(pattern, straps.Unit(7100, 7100, 140), {"A": ("TA", "BA"), "B": ("TB", "BB")})
     print(f"refused: {caught.value}")
     assert "not a mos pattern" in str(caught.value)
 
@@ -28,7 +29,7 @@ def test_router_refuses_mos_pattern():
 def test_several_units_per_label_share_one_strap():
     text = "D D D D D D\nD A B B A D\nD B A A B D\nD D D D D D"
     pattern = tiler.parse(text, {"A": ("A",), "B": ("B",)}, {"A": 1, "B": 1})
-    plan = placement.plan(pattern, placement.Unit(7100, 7100, 140), {"A": ("TA", "BA"), "B": ("TB", "BB")})
+    plan = straps.plan(pattern, straps.Unit(7100, 7100, 140), {"A": ("TA", "BA"), "B": ("TB", "BB")})
     for strap in plan.straps:
         print(f"strap {strap.net} ({strap.plate}) lane {strap.lane} with {len(strap.tabs)} tabs")
         assert len(strap.tabs) == 4
@@ -37,12 +38,12 @@ def test_several_units_per_label_share_one_strap():
 
 def stage_plan():
     pattern = tiler.parse(STAGE_PATTERN, STAGE_GROUPS, STAGE_RATIO)
-    return placement.plan(pattern, placement.Unit(7100, 7100, 140), STAGE_NETS)
+    return straps.plan(pattern, straps.Unit(7100, 7100, 140), STAGE_NETS)
 
 
 def hold_plan():
     pattern = tiler.parse(HOLD_PATTERN, HOLD_GROUPS, HOLD_RATIO)
-    return placement.plan(pattern, placement.Unit(7100, 7100, 140), HOLD_NETS)
+    return straps.plan(pattern, straps.Unit(7100, 7100, 140), HOLD_NETS)
 
 
 def test_matched_pairs_get_mirrored_straps():
@@ -78,20 +79,20 @@ def test_tabs_and_straps_never_touch_another_net(make):
 
 
 def leaving_rows():
-    units = [placement.MosUnit("MA", NFET, 1.0, 0.15, 1, {"d": "X", "g": "G", "s": "Y", "b": "VSS"}),
-             placement.MosUnit("MB", NFET, 1.0, 0.15, 1, {"d": "Z", "g": "G", "s": "Y", "b": "VSS"})]
+    units = [mos_rows.MosUnit("MA", NFET, 1.0, 0.15, 1, {"d": "X", "g": "G", "s": "Y", "b": "VSS"}),
+             mos_rows.MosUnit("MB", NFET, 1.0, 0.15, 1, {"d": "Z", "g": "G", "s": "Y", "b": "VSS"})]
     return [units]
 
 
 def test_leaving_net_gets_a_spine_with_one_track():
-    plain = placement.plan_rows(leaving_rows(), {"VSS": "ptap"})
+    plain = mos_rows.plan_rows(leaving_rows(), {"VSS": "ptap"})
     assert "X" not in plain.spines
-    leaving = placement.plan_rows(leaving_rows(), {"VSS": "ptap"}, leaving=["X"])
+    leaving = mos_rows.plan_rows(leaving_rows(), {"VSS": "ptap"}, leaving=["X"])
     print(f"spines without leaving nets: {sorted(plain.spines)}, with X leaving: {sorted(leaving.spines)}")
     assert "X" in leaving.spines and set(leaving.spines) - {"X"} == set(plain.spines)
 
 
 def test_leaving_net_without_a_track_is_refused():
     with pytest.raises(tiler.PatternError, match="no track carries them"):
-        placement.plan_rows(leaving_rows(), {"VSS": "ptap"}, leaving=["NOWHERE"])
+        mos_rows.plan_rows(leaving_rows(), {"VSS": "ptap"}, leaving=["NOWHERE"])
     print("a leaving net that no row carries is refused")

@@ -3,10 +3,11 @@
 import pathlib
 import tomllib
 
-from akims import placement, tiler
+from akims import tiler
 from akims.circuit import Cell
 from akims.layout import mim
-from akims.placement import MosUnit
+from akims.placement import mos_rows, straps
+from akims.placement.mos_rows import MosUnit
 from akims.primitives.cap_array import array
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -131,8 +132,8 @@ def dummy(name, neighbour, net):
 def ended(row, start):
     """Put a one-finger dummy at each end of a row, on the net of the column it meets."""
     first, last = row[0], row[-1]
-    left = placement.column_nets(first)[0]
-    right = placement.column_nets(last)[-1]
+    left = mos_rows.column_nets(first)[0]
+    right = mos_rows.column_nets(last)[-1]
     return [dummy(f"MD{start}", first, left)] + row + [dummy(f"MD{start + 1}", last, right)]
 
 
@@ -229,7 +230,7 @@ def cmfb_array(name, design):
     pattern = tiler.parse(CMFB_PATTERN, CMFB_GROUPS, CMFB_RATIO)
     cell = array(f"{name}_cmfb", pattern, CMFB_NETS, CMFB_PORTS, w_um=side, l_um=side)
     width, height, enclosure = mim.unit_edges(side, side)
-    plan = placement.plan(pattern, placement.Unit(width, height, enclosure), CMFB_NETS)
+    plan = straps.plan(pattern, straps.Unit(width, height, enclosure), CMFB_NETS)
     return cell, plan
 
 
@@ -251,10 +252,10 @@ def ota(name, design):
     right = max(strap.x1 for strap in caps_plan.straps)
     bottom, top = caps_plan.ring[1], caps_plan.ring[3]
     leaving = sorted({strap.net for strap in caps_plan.straps} - set(RINGS))
-    plan = placement.plan_rows(rows, RINGS, sides=SIDES, reserve=(right - left, top - bottom), bars=True,
+    plan = mos_rows.plan_rows(rows, RINGS, sides=SIDES, reserve=(right - left, top - bottom), bars=True,
                                leaving=leaving)
     cell = Cell(name, PORTS, role="ota")
-    placement.draw_rows(cell, plan, RINGS)
+    mos_rows.draw_rows(cell, plan, RINGS)
 
     # Place the CMFB capacitors above the rows
     origin = (plan.reserved[0] - left, plan.reserved[1] - bottom)
@@ -288,7 +289,7 @@ def ota(name, design):
     middle = (plan.reserved[0] + plan.reserved[2]) // 2
     cell.add_shape("met1", (middle - 250, origin[1] + top - caps_plan.rules.ring_width, middle + 250,
                             plan.ptap[3]), "VSS")
-    placement.label_ports(cell, plan, PORTS, RINGS)
+    mos_rows.label_ports(cell, plan, PORTS, RINGS)
     return cell
 
 

@@ -1,6 +1,7 @@
 # Common-centroid MIM unit arrays
 
-from akims import placement, tech, tiler
+from akims import tech, tiler
+from akims.placement import straps
 from akims.circuit import Cell
 from akims.layout import mim, ring
 from akims.layout.shapes import centred
@@ -26,8 +27,8 @@ D D   D   D   D   D
 def array(name, pattern, nets, ports, w_um=UNIT_UM, l_um=UNIT_UM, rules=None):
     """Build a unit array cell from a checked pattern and the nets of each label."""
     width, height, enclosure = mim.unit_edges(w_um, l_um)
-    unit = placement.Unit(width, height, enclosure)
-    plan = placement.plan(pattern, unit, nets, rules)
+    unit = straps.Unit(width, height, enclosure)
+    plan = straps.plan(pattern, unit, nets, rules)
     rules = plan.rules
     cell = Cell(name, ports, role="cap_array")
 

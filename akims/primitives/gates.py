@@ -1,7 +1,7 @@
 # Inverter, NAND and NOR from the 1.8 V transistors
 
 from akims.layout.mos import NFET, PFET
-from akims.placement import MosUnit
+from akims.placement.mos_rows import MosUnit
 from akims.primitives.mos_cells import build, check_size, split
 
 

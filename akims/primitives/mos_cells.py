@@ -1,9 +1,10 @@
 # Transmission gate, switch, current mirror and differential pair
 
-from akims import placement, tech, tiler
+from akims import tech, tiler
 from akims.circuit import Cell, CircuitError
 from akims.layout.mos import NFET, PFET
-from akims.placement import MosUnit
+from akims.placement import mos_rows
+from akims.placement.mos_rows import MosUnit
 
 RINGS = {"VSS": "ptap", "VDD": "ntap"}
 FINGER_MAX = 4.0
@@ -64,10 +65,10 @@ def split(cell, parameter, width, kind=NFET):
 
 def build(name, ports, role, rows):
     supplies = {net: kind for net, kind in RINGS.items() if net in ports}
-    plan = placement.plan_rows(rows, supplies)
+    plan = mos_rows.plan_rows(rows, supplies)
     cell = Cell(name, ports, role=role)
-    placement.draw_rows(cell, plan, supplies)
-    placement.label_ports(cell, plan, ports, supplies)
+    mos_rows.draw_rows(cell, plan, supplies)
+    mos_rows.label_ports(cell, plan, ports, supplies)
     return cell
 
 
@@ -101,7 +102,7 @@ def mirror(name="mirror", width=1.0, length=1.0, fingers=2):
         "O1": MosUnit("MOUT1_", NFET, width, length, fingers, {"d": "OUT1", "g": "IN", "s": "VSS", "b": "VSS"}),
         "O2": MosUnit("MOUT2_", NFET, width, length, fingers, {"d": "OUT2", "g": "IN", "s": "VSS", "b": "VSS"}),
     }
-    rows = placement.rows_from_pattern(pattern, templates)
+    rows = mos_rows.rows_from_pattern(pattern, templates)
     return build(name, ["IN", "OUT1", "OUT2", "VSS"], "mirror", rows)
 
 
@@ -112,5 +113,5 @@ def diff_pair(name="diff_pair", width=2.0, length=0.5, fingers=2):
         "A": MosUnit("MA", PFET, width, length, fingers, {"d": "DP", "g": "INP", "s": "S", "b": "VDD"}),
         "B": MosUnit("MB", PFET, width, length, fingers, {"d": "DN", "g": "INN", "s": "S", "b": "VDD"}),
     }
-    rows = placement.rows_from_pattern(pattern, templates)
+    rows = mos_rows.rows_from_pattern(pattern, templates)
     return build(name, ["INP", "INN", "DP", "DN", "S", "VDD", "VSS"], "diff_pair", rows)

@@ -1,0 +1,1 @@
+# Placers: MIM straps, MOS rows and instances

@@ -81,21 +81,22 @@ Note that the straps are packed so that the two labels of a matched pair see mir
 A MOS pattern has one line per row of units, top row first, and every row must begin and end with a dummy `D`. A unit is one device of one or more fingers, drawn with its source column first. Give units an even number of fingers, so that neighbouring units meet on a shared source diffusion. Groups, ratio and the centroid limit work as for the arrays, and the error names the offending row. Note that an interdigitated pair (`D A B A B D`) is half a pitch off the common centroid, so it needs `centroid_limit=0.5`, while `D A B B A D` passes at zero.
 
 ```python
-from akims import placement, tiler
+from akims import tiler
 from akims.layout.mos import PFET
-from akims.placement import MosUnit
+from akims.placement import mos_rows
+from akims.placement.mos_rows import MosUnit
 
 pattern = tiler.parse_mos("D A B D\nD B A D", {"P": ("A",), "N": ("B",)}, {"P": 1, "N": 1})
 units = {
     "A": MosUnit("MA", PFET, 2.0, 0.5, 2, {"d": "DP", "g": "INP", "s": "S", "b": "VDD"}),
     "B": MosUnit("MB", PFET, 2.0, 0.5, 2, {"d": "DN", "g": "INN", "s": "S", "b": "VDD"}),
 }
-rows = placement.rows_from_pattern(pattern, units)
+rows = mos_rows.rows_from_pattern(pattern, units)
 ```
 
 `MosUnit` takes the width of one finger, the length and the finger count, all in um. Each unit becomes one device named after its label's stem (`MA1`, `MA2`), written to SPICE as `w` (all fingers together), `l` and `nf`, which is the form that LVS matches with no property error. A dummy takes the size of the unit beside it and has its drain, gate and source on the net of the diffusion that it shares, so both views carry it and LVS drops it.
 
-`placement.plan_rows` stacks the rows, bottom row first, and gives every row a `met2` track below it for each source and drain net and one above it for each gate net. A net with more than one track gets a `met1` spine beside the rows, and the spines alternate between the left and the right side in name order, so INP and INN, or DP and DN, are wired alike. The order of the signal tracks alternates from row to row for the same reason. `placement.draw_rows` then draws the devices, their columns and gate stubs, the tracks, the spines, the implants and the rings.
+`mos_rows.plan_rows` (in `akims.placement.mos_rows`) stacks the rows, bottom row first, and gives every row a `met2` track below it for each source and drain net and one above it for each gate net. A net with more than one track gets a `met1` spine beside the rows, and the spines alternate between the left and the right side in name order, so INP and INN, or DP and DN, are wired alike. The order of the signal tracks alternates from row to row for the same reason. `mos_rows.draw_rows` then draws the devices, their columns and gate stubs, the tracks, the spines, the implants and the rings.
 
 ## OTAs
 
@@ -120,7 +121,7 @@ make sizing    # sizes both OTAs, writes their designs and prints one row per co
 
 The sizing script refuses a design in which any transistor has less than 50 mV between VDS and VDSAT at any corner with the outputs at 0.5 V and 1.3 V, and it names the device and the corner. It sets VCMI from the corner or crossing that leaves the tail least room, which is ss at -40 °C and 1.62 V, and refuses a design whose tail or input pair has less than 50 mV there. It sizes the sinks at tt until they need CMC at the sinks' bias level, because the switched-capacitor CMFB settles with CMC less that level equal to the output common-mode error. It sizes the CMFB switches so that each path of two switches and the refresh capacitor has a time constant of at most a fifth of the 48 ns phase at every corner and crossing. `doc/ota.rst` gives the decisions, the sizes and the figures. The `ota` bench (`benches/ota.sp`) measures the open-loop gain of `ota_fc` with its CMFB capacitors in place, with the outputs at 0.9 V (`gain_db`) and at the swing ends (`gain_swing_db`), the unity-gain frequency into 0.35 pF per output (`gbw_mhz`), and the output common-mode error at DC (`cm_error_mv`). `signoff` judges the `ota_gain` row on the extracted `ota_fc`. The bench also prints the supply current (`supply_ua`) and the capacitance balance of the layout, `input_balance_ff` (INP less INN) and `output_balance_ff` (OUTP less OUTN), each from the current that 1 V at 1 MHz drives into the node. `benches/ota_hold.sp` prints the same figures for `ota_hold` with 1 pF per output, and no row uses them. `make test` prints both benches on the schematic and on the extracted netlists after `signoff run`.
 
-The layout is drawn from the same description as the schematic, as rows of units placed by `akims.placement`. From the bottom, the NMOS rows hold the folding sinks with the NMOS bias devices, the NMOS cascodes with the VBNC diode, and the CMFB switch nfets. The PMOS rows, in one n-well inside an n-tap ring, hold the switch pfets, the input pair as `A B` over `B A` on a common source, the tail with the VBP diode and the VBNC source, the PMOS sources with the VBPC diode, and the PMOS cascodes. Every matched row has a one-finger dummy at each end, and the P half of every matched row is placed on the left, mirrored by the N half on the right. The P nets (OUTP, FOLDP, SRCP, INP and the P-side CMFB nets) have their spines on the left, and the N nets sit at the same distances on the right. The CMFB capacitors sit above the rows in a common-centroid array (`CCP CSN` over `CSP CCN`) with its own p-tap ring, and their straps are jumpered to the spines. Tap bars run between neighbouring rows of one kind, tied to their ring in li1, because a tall block would otherwise leave diffusion more than 15 um from a tap (LU.2 and LU.3). A p-tap ring tied to VSS closes around the whole OTA, and the cell records the role `ota`, so the guard-ring rule checks it. `doc/ota.rst` shows both layouts.
+The layout is drawn from the same description as the schematic, as rows of units placed by `akims.placement.mos_rows`. From the bottom, the NMOS rows hold the folding sinks with the NMOS bias devices, the NMOS cascodes with the VBNC diode, and the CMFB switch nfets. The PMOS rows, in one n-well inside an n-tap ring, hold the switch pfets, the input pair as `A B` over `B A` on a common source, the tail with the VBP diode and the VBNC source, the PMOS sources with the VBPC diode, and the PMOS cascodes. Every matched row has a one-finger dummy at each end, and the P half of every matched row is placed on the left, mirrored by the N half on the right. The P nets (OUTP, FOLDP, SRCP, INP and the P-side CMFB nets) have their spines on the left, and the N nets sit at the same distances on the right. The CMFB capacitors sit above the rows in a common-centroid array (`CCP CSN` over `CSP CCN`) with its own p-tap ring, and their straps are jumpered to the spines. Tap bars run between neighbouring rows of one kind, tied to their ring in li1, because a tall block would otherwise leave diffusion more than 15 um from a tap (LU.2 and LU.3). A p-tap ring tied to VSS closes around the whole OTA, and the cell records the role `ota`, so the guard-ring rule checks it. `doc/ota.rst` shows both layouts.
 
 ## The 2-C stage
 
@@ -161,7 +162,7 @@ Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, ad
 | `akims/tech.py` | SKY130 layers, grid and the rules drawn to, named as in the kit's rule decks |
 | `akims/layout/` | MIM unit, MOS device, tap rings, via arrays and the GDS writer, which picks the drawer by device kind |
 | `akims/tiler.py` | MIM and MOS patterns and their checks |
-| `akims/placement.py` | placement and strap routing of MIM arrays, placement and track routing of MOS rows |
+| `akims/placement/` | the placers: MIM units and their straps (`straps.py`), MOS rows and their tracks (`mos_rows.py`) |
 | `akims/primitives/` | the capacitor arrays (`cap_array.py`), the transmission gate, driverless switch, mirror and differential pair (`mos_cells.py`), and the logic gates (`gates.py`) |
 | `akims/blocks/` | the OTAs (`ota.py`) and their generated designs (`designs/`), and the 2-C stage (`stage.py`) |
 | `akims/sizing/` | gm/Id tables (`gmid.py`, generated tables in `tables/`), the OTA sizing script (`ota.py`) and the switch on-resistance tables (`switch.py`, generated tables in `tables/switch/`) |
