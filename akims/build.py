@@ -31,9 +31,6 @@ CELLS = {
 # Switches and gates of the stage, at the sizes it uses
 CELLS.update({name: functools.partial(stage.subcell, name) for name in [*stage.SWITCHES, *stage.GATES]})
 
-# Cells with no layout yet
-SCHEMATIC_ONLY = {"dac_stage"}
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the SPICE and GDS views of AKIMS cells.")
@@ -51,9 +48,6 @@ def main(argv=None):
         spice = out / "spice" / f"{name}.spice"
         gds = out / "gds" / f"{name}.gds"
         spice.write_text(netlist(cell))
-        if name in SCHEMATIC_ONLY:
-            print(f"built {name}: {spice}, a schematic with no layout yet")
-            continue
         write_gds(cell, gds)
         print(f"built {name}: {spice} and {gds}")
     return 0

@@ -28,6 +28,7 @@ class Instance:
     cell: "Cell"
     nets: dict
     origin: tuple = (0, 0)
+    mirror: bool = False            # mirrored about the vertical axis through the origin
 
 
 @dataclass
@@ -116,14 +117,14 @@ class Cell:
             raise CircuitError(
                 f"cell {self.name}: device {name} has fingers of {finger:g} um, under the kit's least {least} um")
 
-    def add_instance(self, name, cell, nets, origin=(0, 0)):
+    def add_instance(self, name, cell, nets, origin=(0, 0), mirror=False):
         self._check_name(name)
         missing = [port for port in cell.ports if port not in nets]
         extra = [port for port in nets if port not in cell.ports]
         if missing or extra:
             raise CircuitError(
                 f"cell {self.name}: instance {name} of {cell.name} leaves {missing} open and names {extra}")
-        instance = Instance(name, cell, dict(nets), origin)
+        instance = Instance(name, cell, dict(nets), origin, mirror)
         self.instances.append(instance)
         self.nets.update(nets.values())
         return instance

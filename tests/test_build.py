@@ -9,8 +9,7 @@ def test_two_builds_are_identical(tmp_path):
     for folder in ("first", "second"):
         build.main(["--out", str(tmp_path / folder)])
     for name in sorted(build.CELLS):
-        views = [f"spice/{name}.spice"] if name in build.SCHEMATIC_ONLY else [f"spice/{name}.spice", f"gds/{name}.gds"]
-        for view in views:
+        for view in (f"spice/{name}.spice", f"gds/{name}.gds"):
             first = (tmp_path / "first" / view).read_bytes()
             second = (tmp_path / "second" / view).read_bytes()
             print(f"{view}: {len(first)} bytes")
@@ -20,9 +19,6 @@ def test_two_builds_are_identical(tmp_path):
 def test_every_port_labelled_on_metal(tmp_path):
     build.main(["--out", str(tmp_path)])
     for name, make in sorted(build.CELLS.items()):
-        if name in build.SCHEMATIC_ONLY:
-            print(f"{name}: a schematic with no layout yet, so no labels to read")
-            continue
         cell = make()
         layout = db.Layout()
         layout.read(str(tmp_path / "gds" / f"{name}.gds"))

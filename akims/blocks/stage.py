@@ -1,5 +1,6 @@
 # The 2-C stage
 
+from akims.blocks import stage_layout
 from akims.blocks.ota import ota_fc
 from akims.circuit import Cell
 from akims.primitives.cap_array import cap_array
@@ -78,33 +79,44 @@ def subcell(name):
     return maker(name, n_width=n_width, p_width=p_width)
 
 
-def dac_stage(name="dac_stage"):
-    """Build the differential 2-C stage: capacitor array, OTA, switches and code gates."""
-    cell = Cell(name, PORTS, role="stage")
-    cell.add_instance("CAP", cap_array(), {"TOPP": "TOPP", "TOPN": "TOPN", "C1P": "B1P", "C2P": "B2P",
-                                           "C1N": "B1N", "C2N": "B2N", "VSS": "VSS"})
+def parts():
+    """Return every instance of the stage as (name, cell, nets), in netlist order."""
+    found = [("CAP", cap_array(), {"TOPP": "TOPP", "TOPN": "TOPN", "C1P": "B1P", "C2P": "B2P",
+                                   "C1N": "B1N", "C2N": "B2N", "VSS": "VSS"})]
 
     # Close the loop through the inverting input of each half, so OUTP faces TOPP on INN
     # The CMFB refreshes while the stage samples and shares while it redistributes, because
     # the opposite order lets the refresh edge's coupling onto CMC set the output common mode.
-    cell.add_instance("OTA", ota_fc(), {"INP": "TOPN", "INN": "TOPP", "OUTP": "OUTP", "OUTN": "OUTN",
-                                        "CMC": "CMC", "VCM": "VCM", "IBIAS": "IBIAS", "P1": "PSD", "P2": "PRD",
-                                        "VDD": "VDD", "VSS": "VSS"})
+    found.append(("OTA", ota_fc(), {"INP": "TOPN", "INN": "TOPP", "OUTP": "OUTP", "OUTN": "OUTN",
+                                    "CMC": "CMC", "VCM": "VCM", "IBIAS": "IBIAS", "P1": "PSD", "P2": "PRD",
+                                    "VDD": "VDD", "VSS": "VSS"}))
 
-    # Place the switches
+    # Add the switches
     switches = {name: subcell(name) for name in SWITCHES}
     for instance, role, a, b, enable in SWITCH_INSTANCES:
         switch_cell = switches[role]
         nets = {"A": a, "B": b, "EN": enable, "VSS": "VSS"}
         if "ENB" in switch_cell.ports:
             nets.update({"ENB": f"{enable}B", "VDD": "VDD"})
-        cell.add_instance(instance, switch_cell, nets)
+        found.append((instance, switch_cell, nets))
 
-    # Place the code gates and the phase inverters
+    # Add the code gates and the phase inverters
     gates = {name: subcell(name) for name in GATES}
     for instance, role, inputs, output in GATE_INSTANCES:
         gate = gates[role]
         nets = dict(zip(("A", "B"), inputs))
         nets.update({"Y": output, "VDD": "VDD", "VSS": "VSS"})
-        cell.add_instance(instance, gate, nets)
+        found.append((instance, gate, nets))
+    return found
+
+
+def dac_stage(name="dac_stage"):
+    """Build the differential 2-C stage: capacitor array, OTA, switches and code gates, drawn."""
+    cell = Cell(name, PORTS, role="stage")
+    found = parts()
+    places = stage_layout.place(found)
+    for instance, part, nets in found:
+        origin, mirror = places[instance]
+        cell.add_instance(instance, part, nets, origin=origin, mirror=mirror)
+    stage_layout.route(cell, places)
     return cell

@@ -52,7 +52,8 @@ def draw(layout, cell, cache):
         target.insert(db.CellInstArray(unit.cell_index(), db.Trans(*device.origin)))
     for instance in cell.instances:
         child = draw(layout, instance.cell, cache)
-        target.insert(db.CellInstArray(child.cell_index(), db.Trans(*instance.origin)))
+        rotation = db.Trans.M90 if instance.mirror else db.Trans.R0
+        target.insert(db.CellInstArray(child.cell_index(), db.Trans(rotation, *instance.origin)))
     for shape in cell.shapes:
         target.shapes(layer_index(layout, tech.LAYERS[shape.layer])).insert(db.Box(*shape.box))
 

@@ -1,0 +1,363 @@
+# Floorplan and wiring of the 2-C stage, in nm
+
+from akims import tech
+from akims.layout import ring
+from akims.placement.instances import PAD, Placed, Wiring, outline, pack_tracks
+from akims.tiler import PatternError
+
+# Neighbouring p-tap rings overlap by their implant margins, so that their taps abut
+OVERLAP = 2 * tech.nm(tech.RULES["psd.5b"])
+RING_WIDTH = 500
+RING_GAP = 1000             # contents to the inner edge of the outer ring
+CORRIDOR = 2000             # between the array and the switches, for the summing node
+SUMMING_OFFSET = 1300       # summing node's column from the array's edge
+PLATE_STEP = 700            # between the two plates' columns beside the array
+SHIELD_INNER = 500          # VSS shield between the summing node and the array
+UNDER_OTA = 5000            # channel between the switch band and the OTA, for the references
+TRACK = 400                 # met4 width in the channel over the gates
+PITCH = 700
+JOG = 8000                  # how far a short met2 track may run out to a free column
+
+# Gates and the reset switch in one row, left to right
+GATE_ROW = ["IPRD", "IUP", "NNEG", "ANEG", "INEG", "NZERO", "SRESET", "AZERO", "IZERO", "NPOS", "APOS",
+            "IPOS", "IDN", "IPSD"]
+
+# P-half switches beside the array, from the array outward, bottom row first; the N half mirrors them
+SWITCH_ROWS = [
+    ["SINP", "SFB1P"],
+    ["SREFNP", "SREFPP", "SFB2P"],
+    ["STOPP", "SCMP"],
+]
+MIRRORED = {"SINP": "SINN", "SFB1P": "SFB1N", "STOPP": "STOPN", "SREFNP": "SREFNN", "SREFPP": "SREFPN",
+            "SFB2P": "SFB2N", "SCMP": "SCMN"}
+
+# Nets that span the stage from edge to edge, so that stages abut into a pipeline row
+RAILS = ["VSS", "VDD"]
+REFERENCES = ["VCMI", "VREFN", "VCM", "VREFP"]
+# Signal pins: inputs enter at the left edge, outputs leave at the right edge, clocks and codes at the bottom
+LEFT_PINS = ["INP", "INN"]
+RIGHT_PINS = ["OUTP", "OUTN"]
+BOTTOM_PINS = ["UP", "DN", "PS", "PSD", "PRD"]
+TOP_PINS = ["IBIAS"]
+
+# Ports that stay inside an instance or join by abutment
+LOCAL = {"VSS"}
+
+
+def snap(value):
+    return value // tech.GRID_NM * tech.GRID_NM
+
+
+def place(found):
+    """Return the origin and mirror of every instance."""
+    cells = {name: cell for name, cell, _ in found}
+    boxes = {name: outline(cell) for name, cell in cells.items()}
+    places = {}
+
+    # Row the gates and the reset switch, centred on the axis, bottoms level
+    widths = [boxes[name][2] - boxes[name][0] for name in GATE_ROW]
+    total = sum(widths) - OVERLAP * (len(widths) - 1)
+    x = snap(-total // 2)
+    for name, width in zip(GATE_ROW, widths):
+        places[name] = ((x - boxes[name][0], -boxes[name][1]), False)
+        x += width - OVERLAP
+    band = max(boxes[name][3] - boxes[name][1] for name in GATE_ROW) - OVERLAP
+
+    # Put the array on the axis above the gates
+    array = boxes["CAP"]
+    array_x = snap(-(array[0] + array[2]) // 2)
+    places["CAP"] = ((array_x, band - array[1]), False)
+    array_left = array_x + array[0]
+
+    # Row the P-half switches outward from the array, mirrored, and the N half as their mirror image
+    y = band
+    for row in SWITCH_ROWS:
+        x = array_left - CORRIDOR
+        for name in row:
+            box = boxes[name]
+            places[name] = ((x + box[0], y - box[1]), True)
+            places[MIRRORED[name]] = ((-x - box[0], y - box[1]), False)
+            x -= box[2] - box[0] - OVERLAP
+        y += max(boxes[name][3] - boxes[name][1] for name in row) - OVERLAP
+    top = max(y, band + array[3] - array[1])
+
+    # Put the OTA on the axis above a channel
+    ota = boxes["OTA"]
+    places["OTA"] = ((snap(-(ota[0] + ota[2]) // 2), top + UNDER_OTA - ota[1]), False)
+    return places
+
+
+def placed(cell, places):
+    return {instance.name: Placed(instance.name, instance.cell, *places[instance.name]) for instance in cell.instances}
+
+
+def route(cell, places):
+    """Draw the outer ring, the channel and every wire between the instances."""
+    instances = {instance.name: instance for instance in cell.instances}
+    parts = placed(cell, places)
+    wiring = Wiring(cell)
+    for name, part in parts.items():
+        wiring.block(part, instances[name].nets)
+
+    # Find the extent and draw the outer p-tap ring
+    boxes = [part.outline() for part in parts.values()]
+    inner = (min(box[0] for box in boxes) - RING_GAP, min(box[1] for box in boxes) - RING_GAP,
+             max(box[2] for box in boxes) + RING_GAP, max(box[3] for box in boxes) + RING_GAP)
+    outer = (inner[0] - RING_WIDTH, inner[1] - RING_WIDTH, inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
+    outer = tuple(snap(value) for value in outer)
+    for layer, box in ring.ptap_ring(outer, RING_WIDTH):
+        cell.add_shape(layer, box, "VSS")
+
+    # Gather the ports of every net
+    ports = {}
+    for name, instance in instances.items():
+        for port, net in instance.nets.items():
+            ports.setdefault(net, []).append((name, port))
+
+    Router(cell, wiring, parts, instances, ports, outer).run()
+    return outer
+
+
+class Router:
+    def __init__(self, cell, wiring, parts, instances, ports, outer):
+        self.cell, self.wiring, self.parts, self.instances = cell, wiring, parts, instances
+        self.ports, self.outer = ports, outer
+        gate_tops = [parts[name].outline()[3] for name in GATE_ROW]
+        self.channel = (outer[1] + RING_WIDTH + RING_GAP // 2, max(gate_tops) - OVERLAP)
+
+    def run(self):
+        self.plan_channel()
+        self.join_array()
+
+        # Drop the ports with the fewest access points first
+        drops = [(name, port, net) for net in self.tracks for name, port in self.ports[net]
+                 if name != "CAP" or port == "VSS"]
+        drops.sort(key=lambda item: (len(self.accesses(item[0], item[1])), item[2], item[0], item[1]))
+        self.columns = {}
+        for name, port, net in drops:
+            self.columns.setdefault(net, []).append(self.drop(name, port, net, self.tracks[net]))
+        for net in self.tracks:
+            self.join_channel(net)
+        self.join_top()
+
+    # Access to a port: a point on its own met2, landed with a via up to met3
+    def accesses(self, name, port):
+        part = self.parts[name]
+        boxes = [(box, "met2") for box in part.metal(port, "met2")]
+        if not boxes:
+            # Land on the top side of a supply ring, which no track crosses
+            rings = [box for box in part.metal(port, "met1") if box[2] - box[0] > 4 * PAD and box[3] - box[1] >= PAD]
+            boxes = [(max(rings, key=lambda box: box[3]), "met1")] if rings else []
+        if not boxes:
+            raise PatternError(f"port {port} of {name} has no met2 or ring to land on")
+        points = []
+        for box, layer in sorted(boxes, key=lambda item: (item[0][1], item[0][0])):
+            if layer == "met1":
+                box = (box[0], box[1] + (box[3] - box[1] - PAD) // 2, box[2], box[1] + (box[3] - box[1] + PAD) // 2)
+                box = box + ("met1",)
+            middle = snap((box[1] + box[3]) // 2)
+            centre = snap((box[0] + box[2]) // 2)
+            reach = max(0, (box[2] - box[0]) // 2 - PAD // 2) + (JOG if layer == "met2" else 0)
+            steps = sorted({centre + sign * offset for offset in range(0, reach + 1, 100) for sign in (-1, 1)},
+                           key=lambda x: abs(x - centre))
+            points += [(x, middle, box) for x in steps]
+        return points
+
+    def land(self, x, y, box, net):
+        """Drop from met3 to a met2 track at (x, y), widening the track under the cut, or to a met1 ring."""
+        if len(box) > 4:
+            self.wiring.via("via1", x, y, net, pads=False)
+        self.wiring.add("met2", self.strip(x, box), net)
+        self.wiring.via("via2", x, y, net, pads=False)
+        self.wiring.add("met3", (x - PAD // 2, y - PAD // 2 - PITCH // 2, x + PAD // 2, y + PAD // 2 + PITCH // 2), net)
+
+    @staticmethod
+    def strip(x, box):
+        """Return the met2 under a cut at x: a pad, or the track run out to the cut."""
+        if len(box) > 4:
+            return (x - PAD // 2, box[1], x + PAD // 2, box[3])
+        return (min(box[0], x - PAD // 2), box[1], max(box[2], x + PAD // 2), box[3])
+
+    def column_free(self, x, y0, y1, net, box):
+        low, high = min(y0, y1), max(y0, y1)
+        return (self.wiring.free("met3", (x - PAD // 2, low - PAD // 2 - PITCH // 2, x + PAD // 2,
+                                          high + PAD // 2 + PITCH // 2), net)
+                and self.wiring.free("met2", self.strip(x, box), net))
+
+    def drop(self, name, port, net, y_to):
+        """Run met3 from a port to the height y_to at the first free access point; return its x."""
+        for x, y, box in self.accesses(name, port):
+            if self.column_free(x, y, y_to, net, box):
+                self.land(x, y, box, net)
+                low, high = sorted((y, y_to))
+                self.wiring.add("met3", (x - TRACK // 2, low - TRACK // 2, x + TRACK // 2, high + TRACK // 2), net)
+                return x
+        raise PatternError(f"no free column from {name}.{port} ({net}) to y = {y_to}")
+
+    def reach(self, name, port, net, x_to):
+        """Land on a port at the first free access point and run met4 across to the column at x_to."""
+        for x, y, box in self.accesses(name, port):
+            low, high = sorted((x, x_to))
+            span = (low - PAD // 2, y - TRACK // 2, high + PAD // 2, y + TRACK // 2)
+            if self.column_free(x, y, y, net, box) and self.wiring.free("met4", span, net):
+                self.land(x, y, box, net)
+                self.wiring.via("via3", x, y, net)
+                self.wiring.via("via3", x_to, y, net)
+                self.wiring.add("met4", span, net)
+                return y
+        raise PatternError(f"no free way from {name}.{port} ({net}) across to x = {x_to}")
+
+    # Channel over the gates
+    def plan_channel(self):
+        skip = {"B1P", "B2P", "B1N", "B2N", "TOPP", "TOPN", "CMC", "IBIAS"}
+        spans = {}
+        for net, members in self.ports.items():
+            if net in skip:
+                continue
+            xs = [self.parts[name].box(self.parts[name].cell.labels[0].box)[0] for name, _ in members]
+            xs = [snap(sum(self.parts[name].label(port)[1][0::2]) // 2) for name, port in members]
+            spans[net] = [min(xs), max(xs)]
+        left, right = self.outer[0], self.outer[2]
+        for net in RAILS + REFERENCES + LEFT_PINS:
+            spans[net][0] = left
+        for net in RAILS + REFERENCES + RIGHT_PINS:
+            spans[net][1] = right
+
+        # Run the references above the summing nodes under the OTA
+        base = self.parts["OTA"].outline()[1] - UNDER_OTA + PITCH
+        self.summing = {"TOPP": base, "TOPN": base + PITCH}
+        self.tracks = {net: base + (index + 2) * PITCH for index, net in enumerate(REFERENCES)}
+
+        # Stack the rails and the signals at the top of the channel, clocks and codes below
+        fixed = RIGHT_PINS + LEFT_PINS + list(reversed(RAILS))
+        top = self.channel[1] - PITCH
+        self.tracks.update({net: top - index * PITCH for index, net in enumerate(fixed)})
+        rest = [(net, low - PITCH, high + PITCH) for net, (low, high) in spans.items() if net not in self.tracks]
+        packed, count = pack_tracks(rest, PITCH, 0)
+        lowest = top - len(fixed) * PITCH
+        for net, y in packed.items():
+            self.tracks[net] = lowest - y
+        bottom = lowest - (count - 1) * PITCH
+        if bottom - TRACK // 2 < self.channel[0]:
+            raise PatternError(f"the channel needs {count + len(fixed)} tracks, and {bottom} nm lies under its floor "
+                               f"{self.channel[0]} nm")
+        self.spans = spans
+
+    def join_channel(self, net):
+        y = self.tracks[net]
+        xs = list(self.columns[net])
+        for x in xs:
+            self.wiring.via("via3", x, y, net)
+        low, high = min(xs), max(xs)
+        if net in RAILS + REFERENCES + LEFT_PINS:
+            low = self.outer[0]
+        if net in RAILS + REFERENCES + RIGHT_PINS:
+            high = self.outer[2]
+        if net in BOTTOM_PINS:
+            x = self.pin_column(net, y)
+            xs.append(x)
+            low, high = min(low, x), max(high, x)
+        self.wiring.add("met4", (low - (PAD // 2 if low != self.outer[0] else 0), y - TRACK // 2,
+                                 high + (PAD // 2 if high != self.outer[2] else 0), y + TRACK // 2), net)
+        if net in RAILS + REFERENCES + LEFT_PINS:
+            self.cell.add_label(net, "met4", (self.outer[0], y - TRACK // 2, self.outer[0] + RING_WIDTH, y + TRACK // 2))
+        elif net in RIGHT_PINS:
+            self.cell.add_label(net, "met4", (self.outer[2] - RING_WIDTH, y - TRACK // 2, self.outer[2], y + TRACK // 2))
+
+    def pin_column(self, net, y):
+        """Run a met3 pin from the bottom edge up to the net's track, as near its users as is free."""
+        xs = [snap(sum(self.parts[name].label(port)[1][0::2]) // 2) for name, port in self.ports[net]]
+        centre = snap(sum(xs) // len(xs))
+        for offset in range(0, 40000, 100):
+            for x in (centre - offset, centre + offset):
+                box = (x - TRACK // 2, self.outer[1], x + TRACK // 2, y + PAD // 2)
+                if self.wiring.free("met3", box, net):
+                    self.wiring.add("met3", box, net)
+                    self.wiring.via("via3", x, y, net)
+                    self.cell.add_label(net, "met3", (x - TRACK // 2, self.outer[1], x + TRACK // 2,
+                                                      self.outer[1] + RING_WIDTH))
+                    return x
+        raise PatternError(f"no free column for pin {net}")
+
+    def join_array(self):
+        """Run the plates from the array's strap ends to their switches, and the top plates on to the OTA."""
+        array = self.parts["CAP"]
+        for plates, top, side in ((("C1P", "C2P"), "TOPP", -1), (("C1N", "C2N"), "TOPN", 1)):
+            boundary = min(self.parts[name].outline()[1] for name in SWITCH_ROWS[1]) + OVERLAP // 2
+            for index, plate in enumerate(plates):
+                net = self.instances["CAP"].nets[plate]
+                end, y = self.strap_end(array, plate, "met2", side)
+
+                # Step down beside the array to a bus on the row boundary, below the switches' upper row
+                column = snap(end - side * index * PLATE_STEP)
+                bus = boundary - (1 - index) * PITCH
+                self.wiring.add("met2", (min(end, column) - PAD // 2, y - TRACK // 2, max(end, column) + PAD // 2,
+                                         y + TRACK // 2), net)
+                self.wiring.stack(column, y, net, "met2", "met3")
+                self.wiring.add("met3", (column - TRACK // 2, bus - TRACK // 2, column + TRACK // 2, y + TRACK // 2), net)
+                self.wiring.via("via3", column, bus, net)
+                users = [name for name, port in self.ports[net] if name != "CAP"]
+                xs = [self.drop(name, "A", net, bus) for name in users]
+                for x in xs:
+                    self.wiring.via("via3", x, bus, net)
+                far = min(xs) if side < 0 else max(xs)
+                self.wiring.add("met4", (min(column, far) - PAD // 2, bus - TRACK // 2, max(column, far) + PAD // 2,
+                                         bus + TRACK // 2), net)
+
+            # Take the top plate to its sampling switch and up the corridor to the OTA
+            end, y = self.strap_end(array, top, "met4", side)
+            edge = array.outline()[0 if side < 0 else 2]
+            corridor = snap(edge + side * SUMMING_OFFSET)
+            switch = next(name for name, port in self.ports[top] if name not in ("CAP", "OTA"))
+            level = self.summing[top]
+            self.wiring.add("met4", (min(end, corridor) - PAD // 2, y - TRACK // 2, max(end, corridor) + PAD // 2,
+                                     y + TRACK // 2), top)
+            self.wiring.via("via3", corridor, y, top)
+            self.wiring.add("met3", (corridor - TRACK // 2, y - TRACK // 2, corridor + TRACK // 2, level + TRACK // 2), top)
+            self.reach(switch, "A", top, corridor)
+            self.wiring.via("via3", corridor, level, top)
+            port = next(port for name, port in self.ports[top] if name == "OTA")
+            x = self.drop("OTA", port, top, level)
+            self.wiring.via("via3", x, level, top)
+            low, high = sorted((corridor, x))
+            self.wiring.add("met4", (low - PAD // 2, level - TRACK // 2, high + PAD // 2, level + TRACK // 2), top)
+            self.shield(edge, side, y, level)
+
+    def shield(self, edge, side, y, level):
+        """Line the summing node's corridor with VSS on both sides, tied down to the switches' ring."""
+        inner = snap(edge + side * SHIELD_INNER)
+        outer = snap(edge + side * (CORRIDOR + RING_WIDTH // 2 + OVERLAP // 2))
+        low = y - 2 * PITCH - PITCH // 2
+        high = level - PITCH
+        for x in (inner, outer):
+            self.wiring.add("met3", (x - TRACK // 2, low - TRACK // 2, x + TRACK // 2, high), "VSS")
+        self.wiring.add("met4", (min(inner, outer) - TRACK // 2, low - TRACK // 2, max(inner, outer) + TRACK // 2,
+                                 low + TRACK // 2), "VSS")
+        for x in (inner, outer):
+            self.wiring.via("via3", x, low, "VSS")
+        for level_y in (low, self.ring_top(side) - PAD):
+            self.wiring.stack(outer, level_y, "VSS", "met1", "met3")
+
+    def ring_top(self, side):
+        """Return the top of the ring side that the switches next to the corridor share."""
+        names = [row[0] if side < 0 else MIRRORED[row[0]] for row in SWITCH_ROWS]
+        edges = [(self.parts[name].outline(), name) for name in names]
+        reach = [box for box, _ in edges]
+        top = reach[0][1]
+        for box in reach:
+            if box[1] <= top + OVERLAP:
+                top = max(top, box[3])
+        return top - RING_WIDTH
+
+    def strap_end(self, array, port, layer, side):
+        """Return the middle of a strap's end outside the array."""
+        boxes = [box for box in array.metal(port, layer)]
+        end = min(boxes, key=lambda box: box[0]) if side < 0 else max(boxes, key=lambda box: box[2])
+        x = end[0] + PAD // 2 if side < 0 else end[2] - PAD // 2
+        return snap(x), snap((end[1] + end[3]) // 2)
+
+    def join_top(self):
+        """Bring IBIAS out at the top edge, straight up from the OTA."""
+        x = self.drop("OTA", "IBIAS", "IBIAS", self.outer[3] - TRACK // 2)
+        self.wiring.add("met3", (x - TRACK // 2, self.outer[3] - RING_WIDTH, x + TRACK // 2, self.outer[3]), "IBIAS")
+        self.cell.add_label("IBIAS", "met3", (x - TRACK // 2, self.outer[3] - RING_WIDTH, x + TRACK // 2, self.outer[3]))

@@ -1,0 +1,191 @@
+# Instance placement and the wires above instances, in nm
+
+from dataclasses import dataclass, field
+
+from akims import tech
+from akims.layout import mim
+from akims.tiler import PatternError
+
+ROUTING = ("met2", "met3", "met4")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def _um(rule):
+    return tech.nm(tech.RULES[rule])
+
+
+# Width and spacing of each routing layer
+WIDTH = {"met2": _um("m2.1"), "met3": _um("m3.1"), "met4": _um("m4.1")}
+SPACE = {"met2": _um("m2.2"), "met3": _um("m3.2"), "met4": _um("m4.2")}
+
+# Cuts, and the pads around them on the layers they join
+CUTS = {
+    "via1": ("met1", "met2", _um("via.1a")),
+    "via2": ("met2", "met3", _um("via2.1a")),
+    "via3": ("met3", "met4", _um("via3.1")),
+}
+PAD = 400
+BELOW = {"met2": "met1", "met3": "met2", "met4": "met3"}
+VIA_UP = {"met1": "via1", "met2": "via2", "met3": "via3"}
+
+
+def outline(cell):
+    """Return the box around every shape of a cell and of the cells placed in it."""
+    boxes = [shape.box for shape in cell.shapes]
+    for instance in cell.instances:
+        boxes.append(Placed(instance.name, instance.cell, instance.origin, instance.mirror).outline())
+    if not boxes:
+        raise PatternError(f"cell {cell.name} draws nothing")
+    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
+            max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
+def gap(a, b):
+    """Return the distance between two boxes, 0 where they touch or overlap."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return max(dx, dy) if not (dx and dy) else int((dx * dx + dy * dy) ** 0.5)
+
+
+@dataclass
+class Placed:
+    name: str
+    cell: object
+    origin: tuple
+    mirror: bool = False
+
+    def point(self, x, y):
+        return (self.origin[0] - x if self.mirror else self.origin[0] + x, self.origin[1] + y)
+
+    def box(self, box):
+        (x0, y0), (x1, y1) = self.point(box[0], box[1]), self.point(box[2], box[3])
+        return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    def outline(self):
+        return self.box(outline(self.cell))
+
+    def label(self, port):
+        """Return the box of a port's label, in the frame above."""
+        boxes = [label for label in self.cell.labels if label.net == port]
+        if not boxes:
+            raise PatternError(f"instance {self.name} of {self.cell.name} has no label for {port}")
+        return boxes[0].layer, self.box(boxes[0].box)
+
+    def metal(self, port, layer):
+        """Return the boxes of a port's own net on one layer, in the frame above."""
+        return [self.box(shape.box) for shape in self.cell.shapes if shape.net == port and shape.layer == layer]
+
+    def shapes(self, nets, layers):
+        """Yield (layer, box, net) of every shape on the layers, here and below, with nets named above."""
+        def walk(cell, place, mapping):
+            for shape in cell.shapes:
+                if shape.layer in layers:
+                    net = mapping.get(shape.net) if shape.net else None
+                    yield shape.layer, place.box(shape.box), net or f"{place.name}/{shape.net or '?'}"
+            for device in cell.devices:
+                if device.kind == MIM and ("met3" in layers or "met4" in layers):
+                    width, height, enclosure = mim.unit_edges(device.params["w"], device.params["l"])
+                    plate = place.box((device.origin[0], device.origin[1], device.origin[0] + width,
+                                       device.origin[1] + height))
+                    owner = f"{place.name}/{device.name}"
+                    # Keep unrelated met3 off the top plate by the MIM rule less the spacing checked later
+                    margin = _um("capm.11") - SPACE["met3"]
+                    yield "met3", (plate[0] - margin, plate[1] - margin, plate[2] + margin, plate[3] + margin), owner
+                    yield "met4", plate, owner
+            for instance in cell.instances:
+                inner = Placed(f"{place.name}/{instance.name}", instance.cell, place.point(*instance.origin),
+                               instance.mirror != place.mirror)
+                inner_mapping = {port: mapping.get(net, f"{place.name}/{net}") for port, net in instance.nets.items()}
+                yield from walk(instance.cell, inner, inner_mapping)
+        yield from walk(self.cell, self, dict(nets))
+
+
+@dataclass
+class Wiring:
+    """Wires and vias drawn above placed instances, refused where they come too close to another net."""
+    cell: object
+    taken: dict = field(default_factory=lambda: {layer: [] for layer in ROUTING})
+
+    def block(self, placed, nets):
+        """Take the routing metal of a placed instance as obstacles."""
+        for layer, box, net in placed.shapes(nets, ROUTING):
+            self.taken[layer].append((box, net))
+
+    def clash(self, layer, box, net):
+        """Return a shape too near the box: of another net within spacing, or of the same net in a notch.
+
+        A notch to a shape of the same net is allowed when the box joins that net's metal elsewhere.
+        """
+        near, joined = None, False
+        for other, owner in self.taken.get(layer, []):
+            distance = gap(box, other)
+            if owner != net and distance < SPACE[layer]:
+                return other, owner
+            if owner == net:
+                joined = joined or distance == 0
+                if 0 < distance < SPACE[layer]:
+                    near = near or (other, owner)
+        return None if joined else near
+
+    def add(self, layer, box, net):
+        box = tuple(box)
+        if box[2] - box[0] < WIDTH.get(layer, 0) or box[3] - box[1] < WIDTH.get(layer, 0):
+            raise PatternError(f"{net} on {layer} at {box} is narrower than {WIDTH[layer]} nm")
+        if layer in self.taken:
+            found = self.clash(layer, box, net)
+            if found:
+                raise PatternError(f"{net} on {layer} at {box} comes within {SPACE[layer]} nm of {found[1]} at {found[0]}")
+            self.taken[layer].append((box, net))
+        self.cell.add_shape(layer, box, net)
+
+    def free(self, layer, box, net):
+        return layer not in self.taken or self.clash(layer, box, net) is None
+
+    def via(self, cut, x, y, net, pads=True):
+        """Draw one cut centred at (x, y) with a square pad on each layer it joins."""
+        lower, upper, size = CUTS[cut]
+        half = size // 2
+        box = (x - half, y - half, x + half, y + half)
+
+        # Leave out a cut that would overlap or crowd a cut already joining the same metal
+        cuts = self.taken.setdefault(cut, [])
+        if any(gap(box, other) < size for other, owner in cuts if owner == net):
+            return
+        cuts.append((box, net))
+        self.cell.add_shape(cut, box, net)
+        if pads:
+            for layer in (lower, upper):
+                if layer != "met1":
+                    self.add(layer, (x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2), net)
+
+    def stack(self, x, y, net, low, high, pads=True):
+        """Join layer low to layer high at (x, y) through every cut between."""
+        order = ["met1", "met2", "met3", "met4"]
+        for layer in order[order.index(low):order.index(high)]:
+            self.via(VIA_UP[layer], x, y, net, pads)
+
+    def wire(self, layer, start, end, net, width=None):
+        """Draw a straight wire between two points, centred on them, with square ends past each point."""
+        width = width or max(WIDTH[layer], PAD if layer != "met2" else WIDTH[layer])
+        half = width // 2
+        (x0, y0), (x1, y1) = start, end
+        if x0 != x1 and y0 != y1:
+            raise PatternError(f"{net} on {layer} from {start} to {end} is not straight")
+        box = (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+        self.add(layer, box, net)
+        return box
+
+
+def pack_tracks(spans, pitch, base):
+    """Give each (net, low, high) span the first track whose spans leave a pitch beside it; return net -> y."""
+    tracks, placed = [], {}
+    for net, low, high in sorted(spans, key=lambda span: (span[1], span[2], span[0])):
+        for index, occupants in enumerate(tracks):
+            if all(high + pitch <= other_low or other_high + pitch <= low for other_low, other_high in occupants):
+                occupants.append((low, high))
+                placed[net] = base + index * pitch
+                break
+        else:
+            tracks.append([(low, high)])
+            placed[net] = base + (len(tracks) - 1) * pitch
+    return placed, len(tracks)
