@@ -65,20 +65,61 @@ def read_layers(layout, top):
     return layers
 
 
-def placements(layout, top, target):
-    """Return the transform of every place where a cell is instantiated below the top cell."""
-    found = []
+class Mismatch(Exception):
+    pass
 
-    def walk(cell, trans):
-        if cell.cell_index() == target:
-            found.append(trans)
-            return
+
+@dataclass
+class Placed:
+    box: db.Box
+    owner: str
+    above: tuple
+
+
+def survey(layout, top, cells):
+    """Return every placement of a described cell and every device below the top cell, in top coordinates.
+
+    A device is an instance of a leaf cell that the description does not name. Every described cell must place
+    exactly as many devices and cells in the GDS as its description holds, so that no device goes unseen.
+    """
+    described = {cell.name: cell for cell in cells}
+    places = []
+    devices = []
+    counted = set()
+
+    def walk(cell, trans, above):
+        here = len(places)
+        places.append((cell.name, trans))
+        above = above + (here,)
+        own = below = 0
         for instance in cell.each_inst():
+            child = instance.cell
             for step in instance.cell_inst.each_cplx_trans():
-                walk(instance.cell, trans * step)
+                if child.name in described:
+                    below += 1
+                    walk(child, trans * step, above)
+                elif not child.is_leaf():
+                    raise Mismatch(f"{cell.name} places {child.name}, which is neither a described cell nor a device")
+                elif child.bbox().empty():
+                    raise Mismatch(f"{cell.name} places {child.name}, a device cell with no shapes")
+                else:
+                    own += 1
+                    devices.append(Placed(child.bbox().transformed(trans * step), cell.name, above))
 
-    walk(top, db.ICplxTrans())
-    return found
+        # Compare each cell once with its description
+        if cell.name in counted:
+            return
+        counted.add(cell.name)
+        description = described[cell.name]
+        if own != len(description.devices):
+            raise Mismatch(f"{cell.name} places {own} devices in the GDS and {len(description.devices)} "
+                           f"in its description")
+        if below != len(description.instances):
+            raise Mismatch(f"{cell.name} places {below} cells in the GDS and {len(description.instances)} "
+                           f"in its description")
+
+    walk(top, db.ICplxTrans(), ())
+    return places, devices
 
 
 def flood(layers, seed):
@@ -111,24 +152,48 @@ def supply_labels(layout, top, supplies):
 
 
 def enclosing_rings(tap, devices):
-    """Return the tap polygons with a hole around every device, innermost first."""
+    """Return the tap polygons with a hole around every device, each with its hole, innermost first."""
     rings = []
     for polygon in tap.each():
         for hole in range(polygon.holes()):
             inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
             if (devices - inside).is_empty():
-                rings.append((inside.area(), polygon))
-    return [polygon for _, polygon in sorted(rings, key=lambda ring: ring[0])]
+                rings.append((inside.area(), inside, polygon))
+    return [(inside, polygon) for _, inside, polygon in sorted(rings, key=lambda ring: ring[0])]
 
 
-def judge(layers, labels, devices, dbu, supplies):
+def held(inside, foreign):
+    """Return the foreign devices that share area with a ring's hole."""
+    frame = inside.bbox()
+    return [device for device in foreign
+            if device.box.overlaps(frame) and not inside.overlapping(db.Region(device.box)).is_empty()]
+
+
+def intruders(devices):
+    owners = sorted({device.owner for device in devices})
+    names = ", ".join(owners[:3])
+    more = len(owners) - 3
+    if more > 0:
+        names += f" and {more} more cell{'s' if more > 1 else ''}"
+    return f"{len(devices)} device{'s' if len(devices) > 1 else ''} of {names}"
+
+
+def judge(layers, labels, devices, foreign, dbu, supplies):
     rings = enclosing_rings(layers["tap"], devices)
     if not rings:
         return False, OPEN_RING
 
+    # Drop every ring that also holds a device of another cell
+    clean = [polygon for inside, polygon in rings if not held(inside, foreign)]
+    if not clean:
+        inside, polygon = rings[0]
+        box = polygon.bbox().to_dtype(dbu)
+        return False, (f"{OPEN_RING} that keeps out other cells, the tap ring {box} um around them "
+                       f"also holds {intruders(held(inside, foreign))}")
+
     # Take the innermost ring that carries an implant and reaches a supply label
     reasons = []
-    for polygon in rings:
+    for polygon in clean:
         box = polygon.bbox().to_dtype(dbu)
         ring = db.Region(polygon)
         kinds = [kind for kind, implant in IMPLANTS.items() if (ring - layers[implant]).is_empty()]
@@ -163,33 +228,39 @@ def check_gds(path, description):
     except CircuitError as error:
         return [Finding(name, False, f"description is unusable ({error})")]
 
+    # Find every device and every placement of a described cell
+    try:
+        places, devices = survey(layout, top, cells)
+    except Mismatch as error:
+        return [Finding(name, False, f"{path} does not match the description, {error}")]
+
     # Flatten the conductors and the supply labels of the top cell once
     layers = read_layers(layout, top)
     labels = supply_labels(layout, top, description.supplies)
     scale = db.CplxTrans(layout.dbu)
 
-    # Check every placement of every region
+    # Check every placement of every region against the devices inside and outside its subtree
     findings = []
     regions = [cell for cell in cells if cell.role in ROLES]
     if not regions:
         return [Finding(name, True, f"no region of role {' or '.join(ROLES)}, nothing to enclose")]
     for cell in regions:
-        target = layout.cell(cell.name)
-        if target is None:
-            findings.append(Finding(f"{name}/{cell.name}", False, f"{cell.role} cell {cell.name} is not in {path}"))
-            continue
-        places = placements(layout, top, target.cell_index())
-        if not places:
+        spots = [(index, trans) for index, (placed, trans) in enumerate(places) if placed == cell.name]
+        if not spots:
             findings.append(Finding(f"{name}/{cell.name}", False, f"{cell.role} cell {cell.name} is placed nowhere"))
-        for trans in places:
+        for index, trans in spots:
             where = name if cell.name == name else f"{name}/{cell.name} at {(scale * trans * scale.inverted()).disp}"
-            devices = db.Region()
-            for instance in target.each_inst():
-                devices.insert(instance.bbox().transformed(trans))
-            if devices.is_empty():
+            own = db.Region()
+            foreign = []
+            for device in devices:
+                if index in device.above:
+                    own.insert(device.box)
+                else:
+                    foreign.append(device)
+            if own.is_empty():
                 findings.append(Finding(where, False, f"{cell.name} has no devices"))
                 continue
-            passed, text = judge(layers, labels, devices, layout.dbu, description.supplies)
+            passed, text = judge(layers, labels, own, foreign, layout.dbu, description.supplies)
             findings.append(Finding(where, passed, text))
     return findings
 
@@ -201,7 +272,7 @@ def check_cell(name, build="build"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check that every ota and cap_array region has a closed, tied tap ring.")
+    parser = argparse.ArgumentParser(description="Check that every ota and cap_array region has a closed, tied tap ring of its own.")
     parser.add_argument("--build", default="build", help="build folder holding gds/CELL.gds")
     parser.add_argument("cells", nargs="+", help="cells to check")
     args = parser.parse_args(argv)

@@ -141,7 +141,18 @@ The switches are sized from tables of on-resistance against the voltage they pas
 
 ## Guard-ring rule
 
-`make check-rings` runs `python3 -m akims.checks.guard_ring` on every built cell. For every placement of a cell of role `ota` or `cap_array`, it requires a closed ring of tap, with no gap, around the cell's devices, connected through `licon`, `li1`, `mcon` and the metal stack to a supply port labelled in the top cell. It prints one line for each region, with the ring it found and the port it is tied to, and it fails when a region has no such ring, or when a GDS or a cell description is missing or unreadable. Extraction cannot see coupling from digital logic, so this rule is a geometry check.
+`make check-rings` runs `python3 -m akims.checks.guard_ring` on every built cell. For every placement of a cell of role `ota` or `cap_array`, it requires a closed ring of tap, with no gap, whose hole holds every device of that placement and no device of any other cell. Devices in the region's own sub-cells count as its own. The CMFB array inside `ota_fc` is therefore part of the OTA region, and as a `cap_array` region in its own right it needs a ring that keeps out the OTA's transistors. The ring must be connected through `licon`, `li1`, `mcon` and the metal stack to a supply port labelled in the top cell. A ring drawn around a whole stage never counts for the array or the OTA inside it, because it also holds the switches and gates, so you must give every region its own ring.
+
+A device is an instance of a leaf cell that the description does not name, which covers the MOS and MIM cells that the GDS writer draws. A device that shares any area with a ring's hole is held by that ring. The rule prints one line for each region, with the ring it found and the port it is tied to. It fails in these cases:
+
+- a region has no closed ring around its devices
+- the only closed rings around it also hold devices of other cells, and the line then gives their count and the cells that place them
+- each ring that keeps out other cells has no implant over it or is tied to no supply port
+- a region has no devices
+- a cell of the GDS places more or fewer devices or cells than its description, or places a cell that is neither described nor a device
+- a GDS or a cell description is missing or unreadable
+
+Extraction cannot see coupling from digital logic, so this rule is a geometry check.
 
 ## Planted faults
 
