@@ -217,6 +217,74 @@ that, but the simulator's own error of about 0.5 uV then moved the tone of
 ``ss_hot`` (2.4 uV) by 1.5 dB. ``psrr_stage_half`` (``benches/psrr_stage_half.sp``)
 is the same bench at 10 mV of ripple, for the linearity check below.
 
+Capacitance balance
+~~~~~~~~~~~~~~~~~~~
+
+The P and N halves of the layout must give the summing nodes and the
+outputs the same wiring. ``balance`` (``benches/stage_balance.py``) is a
+command that reads the capacitance of TOPP, TOPN, OUTP and OUTN, so you can
+compare the halves. It copies the netlist that ``signoff`` supplies and adds
+one continuation line to the ``.subckt`` line of ``dac_stage``, which brings
+out TOPP, TOPN and CMC as ports. Nothing else in the copy changes. Net names
+are matched without regard to case, so the flat extracted netlist (``topp``,
+``cmc``) is read in the same way as the schematic.
+
+The deck holds the stage in the sampling phase with code zero (PS and PSD
+high, PRD, UP and DN low). Each top plate then sits at VCMI through its
+switch, the open feedback switches keep C1 and C2 off the outputs, and the
+reset switch joins OUTP to OUTN. An ideal servo sets CMC at DC through
+1e15 H from the IBIAS node, as in the ``ota`` bench, and CMC floats at
+1 MHz. The bench drives TOPP, TOPN, OUTP and OUTN in turn with 1 V at 1 MHz
+through 1 mF, while the other three nodes are held at AC ground through
+their own 1 mF, and takes each capacitance from the imaginary part of the
+current into the driven node.
+
+Note that the kit's transistor models split the channel charge of a
+conducting switch unevenly between its terminals and take the higher one as
+the drain. At Vds = 0, round-off would decide which output gains about
+1.1 fF from the reset switch and which way each top plate moves by about
+0.35 fF. The deck therefore pushes 100 nA through the reset switch and
+through each top-plate switch (0.1 mV to 0.3 mV across them), runs the
+four drives with each sign of the push and averages the two. The bench fails
+when an offset does not follow the sign of its push, when an output is more
+than 50 mV from VCM, when ngspice fails or prints no figure, and when the
+netlist has no ``dac_stage`` or no TOPP, TOPN or CMC in it.
+
+The bench prints six figures in fF.
+
+====================== ==========================================
+figure                 description
+====================== ==========================================
+``summing_balance_ff`` capacitance of TOPP less that of TOPN
+``output_balance_ff``  capacitance of OUTP less that of OUTN
+``topp_ff``            capacitance of TOPP
+``topn_ff``            capacitance of TOPN
+``outp_ff``            capacitance of OUTP
+``outn_ff``            capacitance of OUTN
+====================== ==========================================
+
+You run it with ``signoff sim signoff/dac.toml balance --schematic``, and
+on the extracted netlist without ``--schematic`` once the stage is drawn.
+The figures below come from ``signoff sim signoff/dac.toml balance
+--schematic --corner tt,ss_hot,ff_cold`` and the same command with
+``--corner sf,fs``, run on 2026-12-21 on the design of this version. The
+schematic is symmetric, so both balances read 0.000 fF, and the
+capacitances follow the MIM corner (high at ``ss_hot``, low at
+``ff_cold``). The two signs of the push differed by 1.02 fF to 1.16 fF on
+each output and by 0.32 fF to 0.37 fF on each top plate, which is the
+error that the averaging removes.
+
+=========== =========== =========== ============== =========== =========== ==============
+corner      ``topp_ff`` ``topn_ff`` ``summing_``   ``outp_ff`` ``outn_ff`` ``output_``
+                                    ``balance_ff``                         ``balance_ff``
+=========== =========== =========== ============== =========== =========== ==============
+tt          228.571     228.571     0.000          72.529      72.529      0.000
+ss_hot      258.351     258.351     0.000          76.298      76.297      0.000
+ff_cold     201.335     201.335     0.000          68.884      68.884      0.000
+sf          228.604     228.604     0.000          71.632      71.632      0.000
+fs          228.542     228.542     0.000          73.137      73.137      0.000
+=========== =========== =========== ============== =========== =========== ==============
+
 Results
 -------
 
@@ -439,3 +507,17 @@ the output nets, on the bottom plates that the feedback switches join to
 them and on the refresh capacitor's bottom plate that the CMFB's output
 switch joins to them (103.9 MHz against 145.4 MHz at tt, within the 30 % of
 the test, because the hand figure leaves out the OTA's inner nodes).
+``tests/test_stage_balance.py`` checks the balance bench. The netlist
+edit must add exactly one line after the stage's ``.subckt`` line and leave
+every subcircuit otherwise as it read, on the schematic, on a small stage of
+ideal elements and on two flat netlists in the extracted form, where it
+finds ``topp``, ``topn`` and ``cmc``. At tt on the schematic, 2 fF from
+TOPP, TOPN, OUTP or OUTN to VSS moved its balance by +2.000 fF or -2.000 fF
+and the other balance by less than 0.001 fF, against 10 % of 2 fF. The small
+stage (``tests/cases/balance_stage.spice`` and its flat form) read its known
+capacitors within 0.05 fF in both forms (201.000 fF and 195.000 fF on the
+summing nodes, 56.673 fF and 60.673 fF against 56.667 fF and 60.667 fF on
+the outputs, where 10 fF to CMC is in series with 20 fF). A netlist without
+``dac_stage``, without TOPP, cut off or missing, a failed ngspice run, a
+missing or garbled figure, an output just past 50 mV from VCM and an offset
+that does not follow its push each fail.

@@ -137,7 +137,7 @@ The layout is drawn from the same description as the schematic, as rows of units
 | IBIAS | in | 10 uA into the pin |
 | VDD, VSS | supply | |
 
-The switches are sized from tables of on-resistance against the voltage they pass, at the five corners and three crossings, which `make switches` writes into `akims/sizing/tables/switch/` (`doc/switches.rst`). Three benches run on the stage. `settle` (`benches/settle.sp` with `benches/settle_post.py`) loads the stage with a second `dac_stage` on the opposite phases and prints `error_lsb` and `supply_ua`. `startup` (`benches/startup.sp` with `benches/startup_post.py`) ramps VDD in 1 us and prints `settle_cycles` and the settled common-mode error at the end of both phases. `loopgain` (`benches/loopgain.py`) is a command that moves the input pair's gates off the summing nodes in a copy of the netlist and prints `loop_db`, `unity_mhz` and `phase_margin_deg`. On the schematic the stage meets the `stage_settle`, `stage_current` and `cmfb_startup` rows and the two stretch rows at every corner. `signoff/dac_crossings.toml` adds the crossings as corners for runs outside CI, for example `signoff sim signoff/dac_crossings.toml settle --schematic`, and holds `startup_hold` (`benches/startup_hold.sp`), a start-up run of `ota_hold` in a flip-around network of the hold's capacitors. `signoff/dac_studies.toml` holds the studies that cost more CPU than CI can spare: `psrr_stage` (`benches/psrr_stage.sp` with `benches/psrr_stage_post.py`) prints the stage's supply rejection at 1 MHz at three output levels, and `psrr_stage_half` is the same bench at half the ripple. Run them with `signoff sim signoff/dac_studies.toml psrr_stage --schematic`. `doc/stage.rst` gives the circuit, the switch and gate tables, the phase timing, the supply rejection and the figures of every corner and crossing.
+The switches are sized from tables of on-resistance against the voltage they pass, at the five corners and three crossings, which `make switches` writes into `akims/sizing/tables/switch/` (`doc/switches.rst`). Four benches run on the stage. `settle` (`benches/settle.sp` with `benches/settle_post.py`) loads the stage with a second `dac_stage` on the opposite phases and prints `error_lsb` and `supply_ua`. `startup` (`benches/startup.sp` with `benches/startup_post.py`) ramps VDD in 1 us and prints `settle_cycles` and the settled common-mode error at the end of both phases. `loopgain` (`benches/loopgain.py`) is a command that moves the input pair's gates off the summing nodes in a copy of the netlist and prints `loop_db`, `unity_mhz` and `phase_margin_deg`. `balance` (`benches/stage_balance.py`) is a command that brings out TOPP, TOPN and CMC in a copy of the netlist, holds the stage in the sampling phase with code zero, and prints the capacitance of TOPP, TOPN, OUTP and OUTN with `summing_balance_ff` (TOPP less TOPN) and `output_balance_ff` (OUTP less OUTN), each from the current that 1 V at 1 MHz drives into the node. On the schematic the stage meets the `stage_settle`, `stage_current` and `cmfb_startup` rows and the two stretch rows at every corner. `signoff/dac_crossings.toml` adds the crossings as corners for runs outside CI, for example `signoff sim signoff/dac_crossings.toml settle --schematic`, and holds `startup_hold` (`benches/startup_hold.sp`), a start-up run of `ota_hold` in a flip-around network of the hold's capacitors. `signoff/dac_studies.toml` holds the studies that cost more CPU than CI can spare: `psrr_stage` (`benches/psrr_stage.sp` with `benches/psrr_stage_post.py`) prints the stage's supply rejection at 1 MHz at three output levels, and `psrr_stage_half` is the same bench at half the ripple. Run them with `signoff sim signoff/dac_studies.toml psrr_stage --schematic`. `doc/stage.rst` gives the circuit, the switch and gate tables, the phase timing, the supply rejection and the figures of every corner and crossing.
 
 ## Guard-ring rule
 
@@ -168,7 +168,7 @@ Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, ad
 | `akims/sizing/` | gm/Id tables (`gmid.py`, generated tables in `tables/`), the OTA sizing script (`ota.py`) and the switch on-resistance tables (`switch.py`, generated tables in `tables/switch/`) |
 | `akims/checks/guard_ring.py` | the closed guard-ring rule |
 | `akims/measure.py` | ngspice runs for the tests and the sizing script |
-| `benches/` | `signoff` testbenches and their post scripts, and the `loopgain` command |
+| `benches/` | `signoff` testbenches and their post scripts, and the `loopgain` and `balance` commands |
 | `signoff/` | `dac.toml`, the locked `dac.limits.toml`, `pending`, and the configurations run outside CI (`dac_crossings.toml`, `dac_studies.toml`) |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted patches |
 | `doc/` | design review table, the OTA report with its layout pictures, the stage report, the switch sizing guide, and `render_layout.py`, which draws the pictures |
