@@ -40,8 +40,16 @@ RIGHT_PINS = ["OUTP", "OUTN"]
 BOTTOM_PINS = ["UP", "DN", "PS", "PSD", "PRD"]
 TOP_PINS = ["IBIAS"]
 
-# Ports that stay inside an instance or join by abutment
-LOCAL = {"VSS"}
+# Summing nodes keep this far from every clock and code line, on every routing layer
+SUMMING = {"TOPP", "TOPN"}
+CLOCKS_AND_CODES = {"PS", "PSD", "PRD", "PSDB", "PRDB", "SPOS", "SPOSB", "SNEG", "SNEGB", "SZERO", "SZEROB",
+                    "UP", "DN", "UPB", "DNB", "DPOS", "DNEG", "DZERO"}
+KEEP_OFF = 1000
+
+# Each summing node also keeps off the outputs and the other half's plates, whose coupling would
+# add to or subtract from its feedback capacitance
+OTHER_HALF = {"TOPP": {"OUTP", "OUTN", "B1N", "B2N", "INP", "INN"},
+              "TOPN": {"OUTP", "OUTN", "B1P", "B2P", "INP", "INN"}}
 
 
 def snap(value):
@@ -98,6 +106,9 @@ def route(cell, places):
     wiring = Wiring(cell)
     for name, part in parts.items():
         wiring.block(part, instances[name].nets)
+    wiring.keep_apart(SUMMING, CLOCKS_AND_CODES, KEEP_OFF)
+    for summing, others in OTHER_HALF.items():
+        wiring.keep_apart({summing}, others, KEEP_OFF)
 
     # Find the extent and draw the outer p-tap ring
     boxes = [part.outline() for part in parts.values()]
@@ -174,9 +185,11 @@ class Router:
     @staticmethod
     def strip(x, box):
         """Return the met2 under a cut at x: a pad, or the track run out to the cut."""
-        if len(box) > 4:
+        if len(box) > 4 or box[0] <= x - PAD // 2 and x + PAD // 2 <= box[2]:
             return (x - PAD // 2, box[1], x + PAD // 2, box[3])
-        return (min(box[0], x - PAD // 2), box[1], max(box[2], x + PAD // 2), box[3])
+        if x < box[0]:
+            return (x - PAD // 2, box[1], box[0] + PAD // 2, box[3])
+        return (box[2] - PAD // 2, box[1], x + PAD // 2, box[3])
 
     def column_free(self, x, y0, y1, net, box):
         low, high = min(y0, y1), max(y0, y1)
@@ -225,13 +238,16 @@ class Router:
 
         # Run the references above the summing nodes under the OTA
         base = self.parts["OTA"].outline()[1] - UNDER_OTA + PITCH
-        self.summing = {"TOPP": base, "TOPN": base + PITCH}
-        self.tracks = {net: base + (index + 2) * PITCH for index, net in enumerate(REFERENCES)}
+        self.summing = {"TOPP": base, "TOPN": base}
+        self.tracks = {net: base + (index + 1) * PITCH for index, net in enumerate(REFERENCES)}
 
-        # Stack the rails and the signals at the top of the channel, clocks and codes below
-        fixed = RIGHT_PINS + LEFT_PINS + list(reversed(RAILS))
+        # Stack the signals and the rails at the top of the channel, clocks and codes below
+        # Each output leaves on the track by which the next stage's input enters, so OUTP and INN
+        # gather their columns on a track of their own and step onto the edge track beyond them.
+        fixed = ["INP", "OUTN", "OUTP", "INN"] + list(reversed(RAILS))
         top = self.channel[1] - PITCH
         self.tracks.update({net: top - index * PITCH for index, net in enumerate(fixed)})
+        self.through = {"OUTP": self.tracks["INP"], "INN": self.tracks["OUTN"]}
         rest = [(net, low - PITCH, high + PITCH) for net, (low, high) in spans.items() if net not in self.tracks]
         packed, count = pack_tracks(rest, PITCH, 0)
         lowest = top - len(fixed) * PITCH
@@ -249,20 +265,47 @@ class Router:
         for x in xs:
             self.wiring.via("via3", x, y, net)
         low, high = min(xs), max(xs)
-        if net in RAILS + REFERENCES + LEFT_PINS:
+        if net in RAILS + REFERENCES + ["INP"]:
             low = self.outer[0]
-        if net in RAILS + REFERENCES + RIGHT_PINS:
+        if net in RAILS + REFERENCES + ["OUTN"]:
             high = self.outer[2]
         if net in BOTTOM_PINS:
             x = self.pin_column(net, y)
             xs.append(x)
             low, high = min(low, x), max(high, x)
+        if net in self.through:
+            low, high = self.step(net, y, low, high)
         self.wiring.add("met4", (low - (PAD // 2 if low != self.outer[0] else 0), y - TRACK // 2,
                                  high + (PAD // 2 if high != self.outer[2] else 0), y + TRACK // 2), net)
+        y = self.through.get(net, y)
         if net in RAILS + REFERENCES + LEFT_PINS:
             self.cell.add_label(net, "met4", (self.outer[0], y - TRACK // 2, self.outer[0] + RING_WIDTH, y + TRACK // 2))
         elif net in RIGHT_PINS:
             self.cell.add_label(net, "met4", (self.outer[2] - RING_WIDTH, y - TRACK // 2, self.outer[2], y + TRACK // 2))
+
+    def step(self, net, y, low, high):
+        """Step an output out to the right edge, or an input in from the left edge, on its edge track."""
+        edge = self.through[net]
+        if net in RIGHT_PINS:
+            start = max(high, max(self.columns[LEFT_PINS[RIGHT_PINS.index(net)]]) + 2 * PITCH)
+            candidates = range(start, self.outer[2], 100)
+        else:
+            start = min(low, min(self.columns[RIGHT_PINS[LEFT_PINS.index(net)]]) - 2 * PITCH)
+            candidates = range(start, self.outer[0], -100)
+        for x in candidates:
+            column = (x - TRACK // 2, min(y, edge) - TRACK // 2, x + TRACK // 2, max(y, edge) + TRACK // 2)
+            if self.wiring.free("met3", column, net):
+                break
+        else:
+            raise PatternError(f"no free column to step {net} onto its edge track")
+        self.wiring.add("met3", column, net)
+        self.wiring.via("via3", x, y, net)
+        self.wiring.via("via3", x, edge, net)
+        if net in RIGHT_PINS:
+            self.wiring.add("met4", (x - PAD // 2, edge - TRACK // 2, self.outer[2], edge + TRACK // 2), net)
+            return low, x
+        self.wiring.add("met4", (self.outer[0], edge - TRACK // 2, x + PAD // 2, edge + TRACK // 2), net)
+        return x, high
 
     def pin_column(self, net, y):
         """Run a met3 pin from the bottom edge up to the net's track, as near its users as is free."""
@@ -361,3 +404,21 @@ class Router:
         x = self.drop("OTA", "IBIAS", "IBIAS", self.outer[3] - TRACK // 2)
         self.wiring.add("met3", (x - TRACK // 2, self.outer[3] - RING_WIDTH, x + TRACK // 2, self.outer[3]), "IBIAS")
         self.cell.add_label("IBIAS", "met3", (x - TRACK // 2, self.outer[3] - RING_WIDTH, x + TRACK // 2, self.outer[3]))
+
+
+def area_breakdown(cell):
+    """Return the stage's area in um2, split into the array, the OTA, the switches and gates, and the rest."""
+    rings = [shape.box for shape in cell.shapes if shape.layer == "tap" and shape.net == "VSS"]
+    if not rings:
+        raise PatternError(f"cell {cell.name} has no outer ring to measure")
+    total = (max(box[2] for box in rings) - min(box[0] for box in rings)) * \
+        (max(box[3] for box in rings) - min(box[1] for box in rings))
+    parts = {"array": 0, "OTA": 0, "switches and gates": 0}
+    for instance in cell.instances:
+        box = Placed(instance.name, instance.cell, instance.origin, instance.mirror).outline()
+        area = (box[2] - box[0]) * (box[3] - box[1])
+        key = {"CAP": "array", "OTA": "OTA"}.get(instance.name, "switches and gates")
+        parts[key] += area
+    parts["routing and rings"] = total - sum(parts.values())
+    parts["total"] = total
+    return {name: value / 1e6 for name, value in parts.items()}

@@ -102,9 +102,29 @@ class Placed:
 
 @dataclass
 class Wiring:
-    """Wires and vias drawn above placed instances, refused where they come too close to another net."""
+    """Wires and vias drawn above placed instances, refused where they come too close to another net.
+
+    apart holds pairs of net groups that must keep a distance on every routing layer, such as
+    summing nodes and clock lines.
+    """
     cell: object
     taken: dict = field(default_factory=lambda: {layer: [] for layer in ROUTING})
+    apart: list = field(default_factory=list)
+
+    def keep_apart(self, first, second, distance):
+        self.apart.append((set(first), set(second), distance))
+
+    def crowds(self, box, net):
+        """Return a shape of a group kept apart from the net's group that lies nearer than their distance."""
+        for first, second, distance in self.apart:
+            others = second if net in first else first if net in second else None
+            if others is None:
+                continue
+            for layer in ROUTING:
+                for other, owner in self.taken[layer]:
+                    if owner in others and gap(box, other) < distance:
+                        return other, owner
+        return None
 
     def block(self, placed, nets):
         """Take the routing metal of a placed instance as obstacles."""
@@ -132,14 +152,14 @@ class Wiring:
         if box[2] - box[0] < WIDTH.get(layer, 0) or box[3] - box[1] < WIDTH.get(layer, 0):
             raise PatternError(f"{net} on {layer} at {box} is narrower than {WIDTH[layer]} nm")
         if layer in self.taken:
-            found = self.clash(layer, box, net)
+            found = self.clash(layer, box, net) or self.crowds(box, net)
             if found:
                 raise PatternError(f"{net} on {layer} at {box} comes within {SPACE[layer]} nm of {found[1]} at {found[0]}")
             self.taken[layer].append((box, net))
         self.cell.add_shape(layer, box, net)
 
     def free(self, layer, box, net):
-        return layer not in self.taken or self.clash(layer, box, net) is None
+        return layer not in self.taken or (self.clash(layer, box, net) is None and self.crowds(box, net) is None)
 
     def via(self, cut, x, y, net, pads=True):
         """Draw one cut centred at (x, y) with a square pad on each layer it joins."""

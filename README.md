@@ -98,6 +98,10 @@ rows = mos_rows.rows_from_pattern(pattern, units)
 
 `mos_rows.plan_rows` (in `akims.placement.mos_rows`) stacks the rows, bottom row first, and gives every row a `met2` track below it for each source and drain net and one above it for each gate net. A net with more than one track gets a `met1` spine beside the rows, and the spines alternate between the left and the right side in name order, so INP and INN, or DP and DN, are wired alike. The order of the signal tracks alternates from row to row for the same reason. `mos_rows.draw_rows` then draws the devices, their columns and gate stubs, the tracks, the spines, the implants and the rings.
 
+## Placing instances
+
+A block that is built from other cells places them as instances and wires them above, in `met3` and `met4`, because the cells keep their own wiring in `met1` and `met2`. `akims.placement.instances` gives the pieces: `Placed` maps a cell's boxes and labels into the block, mirrored about the vertical axis where asked (`Cell.add_instance(..., mirror=True)`), and `Wiring` draws wires and vias and refuses any shape that comes nearer than the layer's spacing to another net, or to the same net without joining it. Before you route, call `Wiring.block` for every placed instance, so that its own `met2` to `met4` and the plates of its MIM units (kept 1.34 um from unrelated `met3`) count as obstacles, and `Wiring.keep_apart` for groups of nets that must stay further apart on every layer, such as summing nodes and clock lines. `pack_tracks` shares horizontal tracks between nets whose spans leave a pitch between them. The refusal names both nets and both boxes, so a floorplan that cannot be wired fails at build time rather than in DRC.
+
 ## OTAs
 
 `ota_fc` and `ota_hold` are fully differential folded cascodes with a PMOS input pair (its well on VDD), NMOS folding sinks, PMOS current sources, a wide-swing cascode bias from the 10 uA IBIAS input, and a switched-capacitor CMFB on the sinks. The CMFB has one averaging MIM capacitor from each output to CMC, which is the gate of both sinks, and one refresh capacitor per side. While P1 is high, each refresh capacitor is charged between VCM and the sinks' bias level, the gate of the IBIAS diode. While P2 is high, it is placed beside the averaging capacitor, so CMC settles at that level plus the output common-mode error. The tail takes its gate from the VBP diode on VDD, so a ripple on VDD moves neither CMC nor the output common mode. The CMFB switches are sized from the switch on-resistance tables at the levels they pass, a charge-return nfet on CMC takes back the charge that the control switch leaves there, and one inverter for each phase drives the pfet gates. P1 and P2 must not overlap.
