@@ -3,10 +3,10 @@
 import pathlib
 import tomllib
 
-from akims import tiler
+from akims import tech, tiler
 from akims.circuit import Cell
 from akims.layout import mim
-from akims.placement import mos_rows, straps
+from akims.placement import mos_bands, mos_rows, straps
 from akims.placement.mos_rows import MosUnit
 from akims.primitives.cap_array import array
 
@@ -71,11 +71,20 @@ INVERTERS = {"MINV1": ("P1", "P1B"), "MINV2": ("P2", "P2B")}
 SWITCH_LENGTH = 0.15
 MIN_WIDTH = 0.42
 
-# Spines on each side, innermost first, so that the two halves mirror each other
-SIDES = {
-    "left": ["OUTP", "FOLDP", "SRCP", "INP", "CSPB", "CSPT", "CMC"],
-    "right": ["OUTN", "FOLDN", "SRCN", "INN", "CSNB", "CSNT"],
+# Spines beside the bands, innermost first, so that the two halves mirror each other. INN's pair
+# device drains into FOLDP, so INN runs on the left with the P nets and INP on the right. Nets that
+# both halves of a holed band use have a spine on each side.
+SHARED = ["VBNC", "IBIAS", "VCM", "P1", "P2", "P1B", "P2B"]
+OUTER = {
+    "left": ["INN", "FOLDP", "SRCP", "OUTP", "CSPB", "VBP"] + SHARED,
+    "right": ["INP", "FOLDN", "SRCN", "OUTN", "CSNB", "TAIL", "VBPC"] + SHARED,
 }
+# Met3 spines at the edges of the hole, from the CMFB capacitors outward
+INNER = {"left": ["CMC", "OUTP", "CSPB", "CSPT"], "right": ["CMC", "OUTN", "CSNB", "CSNT"]}
+DOWN = ["INP", "INN"]               # run to the bottom edge, for the stage's capacitors below the OTA
+ORDER = ["CMC", "VSS"]              # CMC takes the height nearest the devices, with VSS next to it
+JOINS = {}
+BRIDGES = {"IBIAS": 3}
 RINGS = {"VSS": "ptap", "VDD": "ntap"}
 STACK_PAD = 500             # met2 and met3 landing of a via stack, nm
 SHARED_DUMMY_L = 0.3        # um
@@ -234,62 +243,130 @@ def cmfb_array(name, design):
     return cell, plan
 
 
-def via_stack(cell, x, y, net, rules):
-    """Drop from a met4 jumper to a met1 spine, with x the spine's middle and y the jumper's middle."""
+def segments_of(rows, floor, anchors=None):
+    """Split the rows into the segments that a floor plan names, in netlist order, and number its bands.
+
+    floor lists the bands bottom first, each a list of segments (tuples of unit names) and HOLE.
+    A segment must be a run of neighbouring units of one row, so that the devices keep their
+    netlist order whatever band they are placed in.
+    """
+    order = [unit.name for row in rows for unit in row]
+    units = {unit.name: unit for row in rows for unit in row}
+    where = {name: index for index, name in enumerate(order)}
+    pieces = sorted((segment for band in floor for segment in band if segment != mos_bands.HOLE),
+                    key=lambda segment: where[segment[0]])
+    flat = [name for segment in pieces for name in segment]
+    if flat != order:
+        raise DesignError(f"the floor plan places {flat}, and the netlist orders {order}")
+    for segment in pieces:
+        rows_of_segment = {index for index, row in enumerate(rows) for unit in row if unit.name in segment}
+        if len(rows_of_segment) != 1:
+            raise DesignError(f"segment {segment} spans rows {sorted(rows_of_segment)}")
+    index = {segment: number for number, segment in enumerate(pieces)}
+    bands = [[mos_bands.HOLE if segment == mos_bands.HOLE else index[segment] for segment in band] for band in floor]
+    anchored = {band: index[segment] for band, segment in (anchors or {}).items()}
+    return [[units[name] for name in segment] for segment in pieces], bands, anchored
+
+
+def floor_plan(rows):
+    """Return the bands of an OTA, bottom first, as segments of unit names, and the segment that
+    each band centres where it is not centred as a whole.
+
+    The PMOS bands sit at the bottom in one n-well: the input pair's two rows in the middle of the
+    two lowest bands, between the PMOS sources and the bias devices (first band) and the PMOS
+    cascodes (second), and the tail between the CMFB switch pfets above them. The NMOS bands hold the
+    sinks with the NMOS bias devices, then the NMOS cascodes and the CMFB switch nfets on both sides
+    of the hole in which the CMFB capacitors sit. The P half of each matched pair is on the left.
+    """
+    names = {unit.name for row in rows for unit in row}
+
+    def run(row, first, last):
+        row_names = [unit.name for unit in rows[row]]
+        return tuple(row_names[row_names.index(first):row_names.index(last) + 1])
+
+    def single(*wanted):
+        return [(name,) for name in wanted if name in names]
+
+    sink, casn, switch_n, switch_p, pair_a, pair_b, tail, source, casp = range(9)
+    ends = {index: (rows[index][0].name, rows[index][-1].name) for index in range(9)}
+    left_n = single("MINV1N", "MSMPN", "MSOPN", "MSBPN", "MSCPN", "MSCPD")
+    right_n = single("MSCND", "MSCNN", "MSBNN", "MSONN", "MSMNN", "MINV2N")
+    left_p = single("MINV1P", "MSMPP", "MSOPP")
+    right_p = single("MSONP", "MSMNP", "MINV2P")
+    floor = [
+        [run(source, ends[source][0], "MSRCP"), run(tail, ends[tail][0], "MBP"), run(pair_a, *ends[pair_a]),
+         run(tail, "MBNCSRC", ends[tail][1]), run(source, "MSRCN", ends[source][1])],
+        [run(casp, ends[casp][0], "MCASPP"), run(pair_b, *ends[pair_b]), run(casp, "MCASPN", ends[casp][1]),
+         ("MBPC",)],
+        left_p + [("MTAIL",)] + right_p,
+        [run(sink, ends[sink][0], "MSINKP"), run(sink, "MSINKN", ends[sink][1])],
+        [run(casn, ends[casn][0], "MCASNP"), mos_bands.HOLE, run(casn, "MCASNN", ends[casn][1])],
+        left_n + [mos_bands.HOLE] + right_n,
+        [run(sink, "MBN", "MBPSINK"), mos_bands.HOLE, ("MBPCSINK",), ("MBNC",)],
+    ]
+    anchors = {1: run(pair_b, *ends[pair_b])}
+    return floor, anchors
+
+
+def layout_plan(name, design):
+    """Return the rows, the CMFB array and its plan, and the banded plan of an OTA."""
+    rows = rows_of(design)
+    caps, caps_plan = cmfb_array(name, design)
+    left = min(strap.x0 for strap in caps_plan.straps)
+    right = max(strap.x1 for strap in caps_plan.straps)
+    bottom, top = caps_plan.ring[1], caps_plan.ring[3]
+    segments, bands, anchors = segments_of(rows, *floor_plan(rows))
+    leaving = sorted({strap.net for strap in caps_plan.straps} - set(RINGS))
+    plan = mos_bands.plan_bands(segments, bands, RINGS, OUTER, inner=INNER, reserve=(right - left, top - bottom),
+                                leaving=leaving, down=DOWN, order=ORDER, anchors=anchors, joins=JOINS,
+                                bridges=BRIDGES)
+    return rows, caps, caps_plan, plan
+
+
+def jumper(cell, strap, origin, track, spine, rules):
+    """Run a CMFB strap from the array's edge to its met3 spine on met4, with via3 at the spine."""
+    cut = tech.nm(tech.RULES["via3.1"])
+    y0 = origin[1] + strap.y
+    y = y0 + track // 2
+    end = origin[0] + (strap.x0 if strap.side == "left" else strap.x1)
+    middle = spine.x + rules.inner_track // 2
     pad = STACK_PAD // 2
-    for layer, size in (("via3", 200), ("via2", 200), ("via1", rules.via)):
-        cell.add_shape(layer, (x - size // 2, y - size // 2, x + size // 2, y + size // 2), net)
-    for layer in ("met3", "met2"):
-        cell.add_shape(layer, (x - pad, y - pad, x + pad, y + pad), net)
+    if strap.plate == "bottom":
+        # Step the met2 strap up to met4 just inside its end
+        step = end + pad if strap.side == "left" else end - pad
+        cell.add_shape("via2", (step - cut // 2, y - cut // 2, step + cut // 2, y + cut // 2), strap.net)
+        cell.add_shape("met3", (step - pad, y - pad, step + pad, y + pad), strap.net)
+        cell.add_shape("via3", (step - cut // 2, y - cut // 2, step + cut // 2, y + cut // 2), strap.net)
+        end = step + (pad if strap.side == "left" else -pad)
+    low, high = sorted((end, middle + (-rules.inner_track // 2 if strap.side == "left" else rules.inner_track // 2)))
+    cell.add_shape("met4", (low, y0, high, y0 + track), strap.net)
+    cell.add_shape("via3", (middle - cut // 2, y - cut // 2, middle + cut // 2, y + cut // 2), strap.net)
+
+    # Run the spine to the jumper
+    reach = (y - rules.inner_track // 2, y + rules.inner_track // 2)
+    if reach[0] < spine.y0 or reach[1] > spine.y1:
+        cell.add_shape("met3", (spine.x, min(reach[0], spine.y0), spine.x + rules.inner_track,
+                                max(reach[1], spine.y1)), strap.net)
 
 
 def ota(name, design):
     """Build a folded-cascode OTA cell, both views, from a sized design."""
-    rows = rows_of(design)
-    caps, caps_plan = cmfb_array(name, design)
+    rows, caps, caps_plan, plan = layout_plan(name, design)
     track = caps_plan.rules.track
     left = min(strap.x0 for strap in caps_plan.straps)
-    right = max(strap.x1 for strap in caps_plan.straps)
-    bottom, top = caps_plan.ring[1], caps_plan.ring[3]
-    leaving = sorted({strap.net for strap in caps_plan.straps} - set(RINGS))
-    plan = mos_rows.plan_rows(rows, RINGS, sides=SIDES, reserve=(right - left, top - bottom), bars=True,
-                               leaving=leaving)
+    bottom = caps_plan.ring[1]
     cell = Cell(name, PORTS, role="ota")
-    mos_rows.draw_rows(cell, plan, RINGS)
+    mos_bands.draw_bands(cell, plan, RINGS)
 
-    # Place the CMFB capacitors above the rows
+    # Place the CMFB capacitors in the hole, and join each strap to its spine at the hole's edge
     origin = (plan.reserved[0] - left, plan.reserved[1] - bottom)
     cell.add_instance("XCMFB", caps, {port: port for port in CMFB_PORTS}, origin=origin)
-    rules = plan.rules
     for strap in caps_plan.straps:
-        if strap.net not in plan.spines:
-            raise DesignError(f"{name}: CMFB net {strap.net} has no spine to reach")
-        spine = plan.spines[strap.net]
-        middle = spine + rules.track // 2
-        y0 = origin[1] + strap.y
-        y = y0 + track // 2
-        end = origin[0] + (strap.x0 if strap.side == "left" else strap.x1)
-        low, high = sorted((end, middle - STACK_PAD // 2))
-        high = max(high, middle + STACK_PAD // 2)
-        if strap.plate == "top":
-            cell.add_shape("met4", (low, y0, high, y0 + track), strap.net)
-            via_stack(cell, middle, y, strap.net, rules)
-        else:
-            cell.add_shape("met2", (low, y0, high, y0 + track), strap.net)
-            cell.add_shape("via1", (middle - rules.via // 2, y - rules.via // 2, middle + rules.via // 2,
-                                    y + rules.via // 2), strap.net)
-
-        # Run the spine up to the jumper
-        spine_top = max(item.y for item in plan.tracks if item.net == strap.net) + rules.track + rules.via_end
-        reach = y + rules.via // 2 + rules.via_end
-        if reach > spine_top:
-            cell.add_shape("met1", (spine, spine_top - rules.via_end, spine + rules.track, reach), strap.net)
-
-    # Tie the capacitor array's ring to the p-tap ring above it
-    middle = (plan.reserved[0] + plan.reserved[2]) // 2
-    cell.add_shape("met1", (middle - 250, origin[1] + top - caps_plan.rules.ring_width, middle + 250,
-                            plan.ptap[3]), "VSS")
-    mos_rows.label_ports(cell, plan, PORTS, RINGS)
+        spine = plan.spine(strap.net, strap.side, inner=True)
+        if spine is None:
+            raise DesignError(f"{name}: CMFB net {strap.net} has no spine at the {strap.side} edge of the hole")
+        jumper(cell, strap, origin, track, spine, plan.rules)
+    mos_bands.label_ports(cell, plan, PORTS, RINGS, down=DOWN)
     return cell
 
 
