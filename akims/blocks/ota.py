@@ -71,20 +71,21 @@ INVERTERS = {"MINV1": ("P1", "P1B"), "MINV2": ("P2", "P2B")}
 SWITCH_LENGTH = 0.15
 MIN_WIDTH = 0.42
 
-# Spines beside the bands, innermost first, so that the two halves mirror each other. INN's pair
-# device drains into FOLDP, so INN runs on the left with the P nets and INP on the right. Nets that
-# both halves of a holed band use have a spine on each side.
-SHARED = ["VBNC", "IBIAS", "VCM", "P1", "P2", "P1B", "P2B"]
-OUTER = {
-    "left": ["INN", "FOLDP", "SRCP", "OUTP", "CSPB", "VBP"] + SHARED,
-    "right": ["INP", "FOLDN", "SRCN", "OUTN", "CSNB", "TAIL", "VBPC"] + SHARED,
-}
-# Met3 spines at the edges of the hole, from the CMFB capacitors outward
-INNER = {"left": ["CMC", "OUTP", "CSPB", "CSPT"], "right": ["CMC", "OUTN", "CSNB", "CSNT"]}
-DOWN = ["INP", "INN"]               # run to the bottom edge, for the stage's capacitors below the OTA
+# Spines. The clocks, VCM and the bias nets run beside the bands on met1, on both sides where both
+# halves of a holed band use them. The other nets run on met3 over the bands: from the edges of the
+# hole outward, the CMFB nets, the outputs, the fold nodes and the PMOS sources, each on its own
+# half (INN's pair device drains into FOLDP, so the P nets are on the left), and about the middle
+# the tail and the inputs, INN left of INP, which run down to the bottom edge for the stage's
+# capacitors below the OTA.
+SHARED = ["VCM", "P1", "P2", "P1B", "P2B"]
+OUTER = {"left": SHARED, "right": SHARED}
+INNER = {"left": ["CMC", "OUTP", "CSPB", "CSPT", "FOLDP", "SRCP", "VBP", "VBNC", "IBIAS"],
+         "right": ["CMC", "OUTN", "CSNB", "CSNT", "FOLDN", "SRCN", "VBPC", "VBNC", "IBIAS"]}
+MIDDLE = ["TAIL", ("INN", "INP")]
+DOWN = ["INP", "INN"]
 ORDER = ["CMC", "VSS"]              # CMC takes the height nearest the devices, with VSS next to it
 JOINS = {}
-BRIDGES = {"IBIAS": 3}
+BRIDGES = {"IBIAS": "gap", "VBNC": "gap"}
 RINGS = {"VSS": "ptap", "VDD": "ntap"}
 STACK_PAD = 500             # met2 and met3 landing of a via stack, nm
 SHARED_DUMMY_L = 0.3        # um
@@ -295,16 +296,15 @@ def floor_plan(rows):
     right_p = single("MSONP", "MSMNP", "MINV2P")
     floor = [
         [run(source, ends[source][0], "MSRCP"), run(tail, ends[tail][0], "MBP"), run(pair_a, *ends[pair_a]),
-         run(tail, "MBNCSRC", ends[tail][1]), run(source, "MSRCN", ends[source][1])],
-        [run(casp, ends[casp][0], "MCASPP"), run(pair_b, *ends[pair_b]), run(casp, "MCASPN", ends[casp][1]),
-         ("MBPC",)],
+         run(tail, "MBNCSRC", ends[tail][1]), run(source, "MSRCN", ends[source][1]), ("MBPC",)],
+        [run(casp, ends[casp][0], "MCASPP"), run(pair_b, *ends[pair_b]), run(casp, "MCASPN", ends[casp][1])],
         left_p + [("MTAIL",)] + right_p,
         [run(sink, ends[sink][0], "MSINKP"), run(sink, "MSINKN", ends[sink][1])],
         [run(casn, ends[casn][0], "MCASNP"), mos_bands.HOLE, run(casn, "MCASNN", ends[casn][1])],
         left_n + [mos_bands.HOLE] + right_n,
         [run(sink, "MBN", "MBPSINK"), mos_bands.HOLE, ("MBPCSINK",), ("MBNC",)],
     ]
-    anchors = {1: run(pair_b, *ends[pair_b])}
+    anchors = {0: run(pair_a, *ends[pair_a])}
     return floor, anchors
 
 
@@ -317,7 +317,7 @@ def layout_plan(name, design):
     bottom, top = caps_plan.ring[1], caps_plan.ring[3]
     segments, bands, anchors = segments_of(rows, *floor_plan(rows))
     leaving = sorted({strap.net for strap in caps_plan.straps} - set(RINGS))
-    plan = mos_bands.plan_bands(segments, bands, RINGS, OUTER, inner=INNER, reserve=(right - left, top - bottom),
+    plan = mos_bands.plan_bands(segments, bands, RINGS, OUTER, inner=INNER, middle=MIDDLE, reserve=(right - left, top - bottom),
                                 leaving=leaving, down=DOWN, order=ORDER, anchors=anchors, joins=JOINS,
                                 bridges=BRIDGES)
     return rows, caps, caps_plan, plan

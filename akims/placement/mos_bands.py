@@ -30,6 +30,7 @@ class BandRules(MosRules):
     inner_track: int = 400          # met3 spines at the hole's edges, wide enough for via2 and via3 (m3.4, via3.5)
     inner_pitch: int = 800          # over m3.2
     inner_gap: int = 800            # a band's part to the nearest inner spine, and the hole's block to its nearest
+    bridge_gap: int = 450           # the bands on either side of the well gap to a bridge in it
 
 
 @dataclass
@@ -37,13 +38,16 @@ class Track:
     net: str
     band: int
     part: int                       # 0 in a band with no hole; 0 left of the hole, 1 right of it
-    side: str                       # "below" for sources and drains, "above" for gates
+    side: str                       # "below" for sources and drains, "above" for gates, "gap" for a bridge
+                                    # in the well gap below the band
     vias: list                      # x of the via1 to each column or gate
     ends: list = field(default_factory=list)    # x of the spine or ring middles that the track reaches
     inner: list = field(default_factory=list)   # x of the middles of met3 spines that the track reaches by via2
     slot: int = 0
     y: int = 0                      # lower edge
     join: bool = False              # reaches the spines on both sides, to join them
+    reached: list = field(default_factory=list)   # ids of the spines that the track reaches
+    rings: list = field(default_factory=list)     # sides of the ring that a supply's track reaches
 
     def span(self):
         xs = self.vias + self.ends + self.inner
@@ -53,12 +57,19 @@ class Track:
 @dataclass
 class Spine:
     net: str
-    side: str                       # "left" or "right" of the bands; inner spines: the edge of the hole
-    inner: bool
+    side: str                       # "left" or "right" of the middle, or "middle"
+    kind: str                       # "outer": met1 beside the bands; "inner": met3 from the hole's edge
+                                    # outward; "middle": met3 about the middle
     x: int = 0                      # left edge
     y0: int = 0
     y1: int = 0
     column: int = 0
+    low: int = 0                    # lowest and highest track zone (2 x band, + 1 above the devices)
+    high: int = 0
+
+    @property
+    def inner(self):
+        return self.kind != "outer"
 
 
 @dataclass
@@ -79,6 +90,10 @@ class BandPlan:
     def spine(self, net, side, inner=False):
         return next((spine for spine in self.spines if spine.net == net and spine.side == side
                      and spine.inner == inner), None)
+
+    def spines_of(self, track):
+        """Return the spines that a track reaches."""
+        return [spine for spine in self.spines if spine.net == track.net and id(spine) in track.reached]
 
     def band_of(self, index):
         return next(number for number, band in enumerate(self.bands) if index in band)
@@ -116,8 +131,8 @@ def _grid(value):
     return value // tech.GRID_NM * tech.GRID_NM
 
 
-def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=None, bars=True, leaving=(),
-               down=(), order=None, anchors=None, joins=None, bridges=None):
+def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, reserve=(0, 0), rules=None, bars=True,
+               leaving=(), down=(), order=None, anchors=None, joins=None, bridges=None):
     """Place segments of MOS units in bands and give every net its tracks, spines and ring.
 
     rows are the segments in netlist order, each drawn as a row of mos_rows. bands lists the
@@ -126,25 +141,27 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
     there for the caller, with the parts left and right of it. Every band holds one kind of
     device, and the PMOS bands follow each other in one n-well inside an n-tap ring.
 
-    outer maps "left" and "right" to the nets whose met1 spines run beside the bands there, in
-    order from the bands outward; a net on both lists has a spine on both sides. inner does the
-    same for met3 spines at the edges of the hole, in order from the reserved box outward. A
-    track reaches every spine of its net on its side (in a band without a hole, both sides), and
-    spines whose heights do not meet share a column. A net that needs a spine (more than one
-    track, or in leaving) must be given one. Nets in down run their spines to the bottom of the
-    cell. order gives the order in which the tracks of a band take their heights, nearest the
-    devices first (default: by name, supplies last). anchors maps a band without a hole to the
-    segment that it centres (default: the band is centred as a whole). A net with spines on both
-    sides is joined through one track that reaches both: the one in the band that joins names
-    for it, or else the track of a band without a hole whose vias come nearest the middle.
-    bridges maps a net to a band without a hole where a track of its own joins its two spines,
-    for a net that no such band carries.
+    Spines join the tracks of a net. outer maps "left" and "right" to the nets whose met1 spines
+    run beside the bands there, in order from the bands outward; a net on both lists has a spine
+    on both sides. inner does the same for met3 spines that run over the parts from the edges of
+    the hole outward. middle lists met3 spines about the middle, from the middle outward: a net
+    alone on the middle (first only), or a pair (left net, right net) mirrored about it. A track
+    in a holed band reaches the spines of its part's side; a track in another band reaches the
+    middle spines and those on the sides of its vias. Spines whose tracks lie in bands that do
+    not meet share a column. A net that needs a spine (more than one track, or in leaving) must
+    be given one. Nets in down run their spines to the bottom edge of the cell.
+
+    order gives the order in which the tracks of a band take their heights, nearest the devices
+    first (default: by name, supplies last). anchors maps a band without a hole to the segment
+    that it centres (default: the band is centred as a whole). A net with spines on both sides
+    is joined through one track that reaches both: the one in the band that joins names for it,
+    or else the track of a band without a hole whose vias come nearest the middle. bridges maps
+    a net to a band without a hole where a track of its own joins its two spines, for a net that
+    no such band carries, or to "gap" for a track in the gap between the n-well and the NMOS bands.
     """
     rules = rules or BandRules()
-    inner = inner or {}
+    inner, middle = inner or {}, middle or []
     kinds, holed = _check(rows, bands)
-    spined = {(net, side) for side in SIDES for net in outer.get(side, [])}
-    inner_spined = {(net, side) for side in SIDES for net in inner.get(side, [])}
 
     # Place each segment, then each band's parts about the middle, x = 0, with the hole between them
     local = [place_row(row, rules) for row in rows]
@@ -200,12 +217,32 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
             for side, nets in (("below", below), ("above", above)):
                 for net, xs in nets.items():
                     tracks.append(Track(net, number, part, side, sorted(xs)))
+    well_band = next((number for number in range(1, len(bands)) if kinds[number] != kinds[number - 1]), None)
     for net, number in (bridges or {}).items():
+        if number == "gap":
+            if well_band is None:
+                raise PatternError(f"the bridge of {net} is in the well gap, and no band changes kind")
+            tracks.append(Track(net, well_band, 0, "gap", [], join=True))
+            continue
         if len(parts[number]) > 1:
             raise PatternError(f"the bridge of {net} is in band {number + 1}, which has a hole")
         tracks.append(Track(net, number, 0, "above", [], join=True))
+    gap_bridges = [track for track in tracks if track.side == "gap"]
 
-    # Decide which nets need spines, and check that they have them
+    # Give the nets their spines, and check that every net that needs one has one
+    spines = []
+    for side in SIDES:
+        spines += [Spine(net, side, "outer") for net in outer.get(side, [])]
+        spines += [Spine(net, side, "inner") for net in inner.get(side, [])]
+    for position, entry in enumerate(middle):
+        if isinstance(entry, str):
+            if position:
+                raise PatternError(f"the middle spine of {entry} must come first, on the middle")
+            spines.append(Spine(entry, "middle", "middle", -rules.inner_track // 2))
+            continue
+        offset = (position + (0 if isinstance(middle[0], str) else 1)) * rules.inner_pitch
+        spines.append(Spine(entry[0], "left", "middle", -offset - rules.inner_track // 2))
+        spines.append(Spine(entry[1], "right", "middle", offset - rules.inner_track // 2))
     counts = {}
     for track in tracks:
         counts[track.net] = counts.get(track.net, 0) + 1
@@ -214,7 +251,7 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
         raise PatternError(f"nets {unknown} are to leave the bands, but no track carries them")
     needing = sorted(net for net, count in counts.items()
                      if (count > 1 or net in leaving) and net not in supplies)
-    given = {net for net, _ in spined | inner_spined}
+    given = {spine.net for spine in spines}
     missing = [net for net in needing if net not in given]
     if missing:
         raise PatternError(f"nets {missing} need a spine, and none is given")
@@ -222,13 +259,71 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
     if stray:
         raise PatternError(f"nets {stray} are given spines, but no track carries them")
 
-    # Put the n-tap ring around the PMOS bands, across, and the spines beside everything
+    # Decide which spines and ring sides each track reaches
+    def reach(track):
+        if len(parts[track.band]) > 1:
+            return [SIDES[track.part]]
+        if track.join or not track.vias:
+            return list(SIDES)
+        sides = []
+        if min(track.vias) < 0:
+            sides.append("left")
+        if max(track.vias) > 0:
+            sides.append("right")
+        return sides
+
+    def connect(track):
+        holed_band = len(parts[track.band]) > 1
+        sides = reach(track)
+        own = [spine for spine in spines if spine.net == track.net]
+        if track.net in supplies:
+            track.rings = sides if holed_band else list(SIDES)
+        found = [spine for spine in own if spine.side in sides or (spine.kind == "middle" and not holed_band)]
+        if not found and not holed_band:
+            found = [spine for spine in own if spine.kind == "middle"] or own
+            if found and found[0].side in SIDES:
+                found = [spine for spine in found if spine.side == found[0].side]
+        if track.net in needing and not found:
+            place = f"the {sides[0]} part of band" if holed_band else "band"
+            raise PatternError(f"net {track.net} in {place} {track.band + 1} has no spine to reach")
+        track.reached = [id(spine) for spine in found]
+
+    for track in tracks:
+        connect(track)
+    for net in sorted({spine.net for spine in spines}):
+        sides = {spine.side for spine in spines if spine.net == net} & set(SIDES)
+        if len(sides) < 2:
+            continue
+        full = [track for track in tracks if track.net == net and len(parts[track.band]) == 1]
+        if any({spine.side for spine in spines if id(spine) in track.reached} >= set(SIDES) for track in full):
+            continue
+        if joins and net in joins:
+            full = [track for track in full if track.band == joins[net]] or full
+        if not full:
+            raise PatternError(f"net {net} has spines on both sides and no track in a band without a hole "
+                               f"to join them; give it a bridge")
+        best = min(full, key=lambda track: (min(abs(x) for x in track.vias or [0]), track.band, track.side))
+        best.join = True
+        connect(best)
+
+    # Give each spine the zones of its tracks, and pack the spines of a side into columns
+    for spine in spines:
+        zones = [2 * track.band + {"below": 0, "above": 1, "gap": -1}[track.side] for track in tracks
+                 if id(spine) in track.reached]
+        if not zones:
+            raise PatternError(f"the {spine.kind} {spine.side} spine of {spine.net} reaches no track")
+        spine.low, spine.high = min(zones), max(zones)
+        if spine.net in down:
+            spine.low = -1
+        if spine.net in leaving and spine.kind == "inner" and holed:
+            spine.low, spine.high = min(spine.low, 2 * holed[0]), max(spine.high, 2 * holed[-1] + 1)
+
     pfet_units = [unit.name for number, band in enumerate(bands) if kinds[number] == mos.PFET
                   for index in band if index != HOLE for unit in rows[index]]
     all_units = [unit.name for row in rows for unit in row]
+    units = {unit.name: unit for row in rows for unit in row}
 
     def extent_x(names):
-        units = {unit.name: unit for row in rows for unit in row}
         return (min(origins[name][0] for name in names),
                 max(origins[name][0] + unit_geometry(units[name]).extent for name in names))
 
@@ -240,80 +335,42 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
         ntap_x = (low - rules.ring_gap - rules.ring_width, high + rules.ring_gap + rules.ring_width)
         left, right = min(left, ntap_x[0]), max(right, ntap_x[1])
     spine_base = {"left": left - rules.spine_gap - rules.track, "right": right + rules.spine_gap}
+    for kind, lists in (("outer", outer), ("inner", inner)):
+        for side in SIDES:
+            columns = []
+            for net in lists.get(side, []):
+                spine = next(spine for spine in spines if spine.net == net and spine.side == side and spine.kind == kind)
+                for column, held in enumerate(columns):
+                    if all(spine.high < other.low or other.high < spine.low for other in held):
+                        held.append(spine)
+                        spine.column = column
+                        break
+                else:
+                    columns.append([spine])
+                    spine.column = len(columns) - 1
+                if kind == "outer":
+                    step = -spine.column if side == "left" else spine.column
+                    spine.x = spine_base[side] + step * rules.pitch
+                elif side == "left":
+                    spine.x = -hole_half - rules.inner_track - spine.column * rules.inner_pitch
+                else:
+                    spine.x = hole_half + spine.column * rules.inner_pitch
 
-    spines = []
-    for side in SIDES:
-        for position, net in enumerate(outer.get(side, [])):
-            step = -position if side == "left" else position
-            spines.append(Spine(net, side, False, spine_base[side] + step * rules.pitch, column=position))
-        for position, net in enumerate(inner.get(side, [])):
-            if side == "left":
-                x = -reserve_half - rules.inner_gap - rules.inner_track - position * rules.inner_pitch
-            else:
-                x = reserve_half + rules.inner_gap + position * rules.inner_pitch
-            spines.append(Spine(net, side, True, x, column=position))
-
-    def reach(track):
-        """Return the sides of the spines that a track reaches: its own part's side in a holed band,
-        otherwise the sides of its vias, or both sides where its vias lie on both."""
-        if len(parts[track.band]) > 1:
-            return [SIDES[track.part]]
-        if not track.vias:
-            return list(SIDES)
-        sides = []
-        if min(track.vias) < 0:
-            sides.append("left")
-        if max(track.vias) > 0:
-            sides.append("right")
-        return sides
-
-    def connect(ring_x):
-        """Set the ends of every track from the spines and the rings."""
-        for track in tracks:
-            band_holed = len(parts[track.band]) > 1
-            sides = reach(track)
-            track.ends, track.inner = [], []
-            nets_spines = [spine for spine in spines if spine.net == track.net]
-            if track.net in supplies:
-                kind = supplies[track.net]
-                ring_sides = sides if band_holed else list(SIDES)
-                track.ends = [ring_x[kind][side] for side in ring_sides]
-            has_outer = any(not spine.inner for spine in nets_spines)
-            outer_sides = [spine.side for spine in nets_spines if not spine.inner]
-            if not band_holed and has_outer and not set(sides) & set(outer_sides):
-                sides = outer_sides[:1]
-            if track.join:
-                sides = list(SIDES)
-            track.ends += [spine.x + rules.track // 2 for spine in nets_spines
-                           if not spine.inner and spine.side in sides]
-            if band_holed or not has_outer:
-                track.inner = [spine.x + rules.inner_track // 2 for spine in nets_spines
-                               if spine.inner and (spine.side in sides or not band_holed)]
-            if track.net in needing and not track.ends and not track.inner:
-                place = f"the {sides[0]} part of band" if band_holed else "band"
-                raise PatternError(f"net {track.net} in {place} {track.band + 1} has no spine to reach")
-
-    # Join the two outer spines of a net through the full band's track that lies nearest the middle
-    for net in sorted({spine.net for spine in spines if not spine.inner}):
-        sides = {spine.side for spine in spines if spine.net == net and not spine.inner}
-        if len(sides) < 2:
-            continue
-        full = [track for track in tracks if track.net == net and len(parts[track.band]) == 1]
-        if any(len(reach(track)) == 2 or track.join for track in full):
-            continue
-        if joins and net in joins:
-            full = [track for track in full if track.band == joins[net]] or full
-        if not full:
-            raise PatternError(f"net {net} has spines on both sides and no track in a band without a hole to join them")
-        best = min(full, key=lambda track: (min(abs(x) for x in track.vias or [0]), track.band, track.side))
-        best.join = True
-
-    # A ring's middle is beyond every spine until the rings are placed
+    # Set the ends of every track; a ring's middle is beyond every spine until the rings are placed
     far = 10 ** 9
+
+    def ends(ring_x):
+        for track in tracks:
+            reached = [spine for spine in spines if id(spine) in track.reached]
+            track.ends = [spine.x + rules.track // 2 for spine in reached if spine.kind == "outer"]
+            track.inner = [spine.x + rules.inner_track // 2 for spine in reached if spine.kind != "outer"]
+            if track.net in supplies:
+                track.ends += [ring_x[supplies[track.net]][side] for side in track.rings]
+
     provisional = {"ptap": {"left": -far, "right": far}}
     if ntap_x:
         provisional["ntap"] = {"left": ntap_x[0] + rules.ring_width // 2, "right": ntap_x[1] - rules.ring_width // 2}
-    connect(provisional)
+    ends(provisional)
 
     # Pack the tracks of each band and side into heights, nearest the devices first
     def rank(track):
@@ -326,13 +383,16 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
     for number in range(len(bands)):
         for side in ("below", "above"):
             taken = []
+            if side == "below" and number == well_band:
+                for slot, track in enumerate(gap_bridges):
+                    track.slot = slot
             for track in sorted((track for track in tracks if track.band == number and track.side == side), key=rank):
                 low, high = track.span()
                 low -= rules.via // 2 + rules.via_end
                 high += rules.via // 2 + rules.via_end
-                for slot, spans in enumerate(taken):
-                    if all(high + room <= other_low or other_high + room <= low for other_low, other_high in spans):
-                        spans.append((low, high))
+                for slot, held in enumerate(taken):
+                    if all(high + room <= other_low or other_high + room <= low for other_low, other_high in held):
+                        held.append((low, high))
                         track.slot = slot
                         break
                 else:
@@ -341,15 +401,16 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
             slots[(number, side)] = len(taken)
 
     # Stack the bands with their tracks, below for columns and above for gates
-    units = {unit.name: unit for row in rows for unit in row}
     tap_bars = []
     y = previous_top = 0
     reserved = hole = None
     for number, band in enumerate(bands):
-        members = [units[name] for index in band if index != HOLE for name in (unit.name for unit in rows[index])]
+        members = [unit for index in band if index != HOLE for unit in rows[index]]
         if number:
             if kinds[number] != kinds[number - 1]:
-                y += rules.well_gap
+                for track in gap_bridges:
+                    track.y = y + rules.bridge_gap + track.slot * rules.pitch
+                y += max(rules.well_gap, 2 * rules.bridge_gap + len(gap_bridges) * rules.pitch - (rules.pitch - rules.track))
             elif bars:
                 tap_bars.append(("ntap" if kinds[number] == mos.PFET else "ptap", number, y + rules.bar_gap))
                 y += 2 * rules.bar_gap + rules.bar
@@ -360,7 +421,7 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
         base = y + below * rules.pitch - (rules.pitch - rules.track) + rules.track_gap
         bar_top = base + max(unit_geometry(unit).gate_bar[3] for unit in members)
         for track in tracks:
-            if track.band != number:
+            if track.band != number or track.side == "gap":
                 continue
             if track.side == "below":
                 track.y = base - rules.track_gap - rules.track - track.slot * rules.pitch
@@ -372,7 +433,6 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
         y = max(top, base + max(tech.nm(unit.width) for unit in members))
         if holed and number == holed[0]:
             reserved = (-reserve_half, start, reserve_half, start + reserve[1])
-        if holed and number == holed[0]:
             hole_bottom = gap_start
         if holed and number == holed[-1]:
             hole = (-hole_half, hole_bottom, hole_half, max(y, reserved[3]))
@@ -380,35 +440,14 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
         previous_top = y
     origins = {name: tuple(origin) for name, origin in origins.items()}
 
-    # Run each spine over its tracks, and pack the outer spines into columns
+    # Run each spine over its tracks
     for spine in spines:
-        ys = [track.y for track in tracks if track.net == spine.net
-              and (spine.x + (rules.inner_track if spine.inner else rules.track) // 2) in
-              (track.inner if spine.inner else track.ends)]
-        if not ys:
-            raise PatternError(f"the {'inner ' if spine.inner else ''}{spine.side} spine of {spine.net} "
-                               f"reaches no track")
+        ys = [track.y for track in tracks if id(spine) in track.reached]
         spine.y0 = min(ys) - rules.via_end
         spine.y1 = max(ys) + rules.track + rules.via_end
+        if spine.kind == "middle" and hole and spine.y1 > hole[1]:
+            raise PatternError(f"the middle spine of {spine.net} runs into the hole")
     bottom = min(track.y for track in tracks)
-    for spine in spines:
-        if spine.net in down and not spine.inner:
-            spine.y0 = -far
-    for side in SIDES:
-        columns = []
-        for net in outer.get(side, []):
-            spine = next(spine for spine in spines if spine.net == net and spine.side == side and not spine.inner)
-            for column, held in enumerate(columns):
-                if all(spine.y1 + rules.spine_space <= other.y0 or other.y1 + rules.spine_space <= spine.y0
-                       for other in held):
-                    held.append(spine)
-                    spine.column = column
-                    break
-            else:
-                columns.append([spine])
-                spine.column = len(columns) - 1
-            step = -spine.column if side == "left" else spine.column
-            spine.x = spine_base[side] + step * rules.pitch
 
     # Ring the PMOS bands in an n-well
     ntap = None
@@ -420,7 +459,7 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
         ntap = (ntap_x[0], low - rules.ring_gap - rules.ring_width, ntap_x[1], high + rules.ring_gap + rules.ring_width)
 
     # Ring everything in the substrate
-    outer_spines = [spine for spine in spines if not spine.inner]
+    outer_spines = [spine for spine in spines if spine.kind == "outer"]
     extent = [left, bottom, right, max(track.y + rules.track for track in tracks)]
     if outer_spines:
         extent[0] = min(extent[0], min(spine.x for spine in outer_spines))
@@ -433,13 +472,13 @@ def plan_bands(rows, bands, supplies, outer, inner=None, reserve=(0, 0), rules=N
                   max(extent[2], ntap[2] + well), max(extent[3], ntap[3] + well)]
     ptap = (extent[0] - rules.ring_gap - rules.ring_width, extent[1] - rules.ring_gap - rules.ring_width,
             extent[2] + rules.ring_gap + rules.ring_width, extent[3] + rules.ring_gap + rules.ring_width)
-    for spine in outer_spines:
-        if spine.y0 == -far:
-            spine.y0 = extent[1]
+    for spine in spines:
+        if spine.net in down:
+            spine.y0 = ptap[1] if spine.inner else extent[1]
     rings = {"ptap": {"left": ptap[0] + rules.ring_width // 2, "right": ptap[2] - rules.ring_width // 2}}
     if ntap:
         rings["ntap"] = {"left": ntap[0] + rules.ring_width // 2, "right": ntap[2] - rules.ring_width // 2}
-    connect(rings)
+    ends(rings)
 
     # Split the tap bars that cross the hole
     placed_bars = []
@@ -562,7 +601,8 @@ def draw_bands(cell, plan, supplies):
 
 
 def label_ports(cell, plan, ports, supplies, down=()):
-    """Label each port on its ring, on its left (else right) outer spine, on its inner spine or on its first track."""
+    """Label each port on its ring, on a spine (an outer spine first, the left one first) at its
+    lowest track or, for nets in down, at its bottom end, or else on its first track."""
     rules = plan.rules
     rings = {"ptap": plan.ptap, "ntap": plan.ntap}
     for port in ports:
@@ -571,15 +611,14 @@ def label_ports(cell, plan, ports, supplies, down=()):
             middle = (outer[1] + outer[3]) // 2
             cell.add_label(port, "met1", (outer[0], middle - 250, outer[0] + rules.ring_width, middle + 250))
             continue
-        spine = plan.spine(port, "left") or plan.spine(port, "right")
-        if spine:
-            ys = [track.y for track in plan.tracks if track.net == port and spine.x + rules.track // 2 in track.ends]
+        own = sorted((spine for spine in plan.spines if spine.net == port),
+                     key=lambda spine: (spine.inner, spine.side != "left", spine.x))
+        if own:
+            spine = own[0]
+            ys = [track.y for track in plan.tracks if id(spine) in track.reached]
+            width = rules.inner_track if spine.inner else rules.track
             y = spine.y0 if port in down else min(ys)
-            cell.add_label(port, "met1", (spine.x, y, spine.x + rules.track, y + rules.track))
-            continue
-        spine = plan.spine(port, "left", inner=True) or plan.spine(port, "right", inner=True)
-        if spine:
-            cell.add_label(port, "met3", (spine.x, spine.y0, spine.x + rules.inner_track, spine.y0 + rules.inner_track))
+            cell.add_label(port, "met3" if spine.inner else "met1", (spine.x, y, spine.x + width, y + width))
             continue
         track = next((track for track in plan.tracks if track.net == port), None)
         if track is None:
