@@ -52,6 +52,10 @@ CMFB_GROUPS = {"CC": ("CCP", "CCN"), "CS": ("CSP", "CSN")}
 CMFB_RATIO = {"CC": 1, "CS": 1}
 CMFB_NETS = {"CCP": ("CMC", "OUTP"), "CCN": ("CMC", "OUTN"), "CSP": ("CSPT", "CSPB"), "CSN": ("CSNT", "CSNB")}
 CMFB_PORTS = ["CMC", "OUTP", "OUTN", "CSPT", "CSPB", "CSNT", "CSNB", "VSS"]
+# Strap lanes from the lower row up: a VSS shield between CMC and CSPT, and CSNT above the OUTP and
+# CSNB lane, so that no refresh capacitor's top plate runs beside CMC's strap
+CMFB_LANES = [[("bottom", "CSPB"), ("bottom", "OUTN")], [("top", "CSPT")], [("top", "VSS")], [("top", "CMC")],
+              [("bottom", "OUTP"), ("bottom", "CSNB")], [("top", "CSNT")]]
 
 # CMFB switches (A, B, clock, role), P side first, in their order along the switch rows
 # The refresh capacitors store the sinks' bias level (the IBIAS diode) less VCM while P1 is high.
@@ -238,9 +242,9 @@ def cmfb_array(name, design):
                           f"gives them sides of {sorted(sides)} um")
     side = sides.pop()
     pattern = tiler.parse(CMFB_PATTERN, CMFB_GROUPS, CMFB_RATIO)
-    cell = array(f"{name}_cmfb", pattern, CMFB_NETS, CMFB_PORTS, w_um=side, l_um=side)
+    cell = array(f"{name}_cmfb", pattern, CMFB_NETS, CMFB_PORTS, w_um=side, l_um=side, lanes=CMFB_LANES)
     width, height, enclosure = mim.unit_edges(side, side)
-    plan = straps.plan(pattern, straps.Unit(width, height, enclosure), CMFB_NETS)
+    plan = straps.plan(pattern, straps.Unit(width, height, enclosure), CMFB_NETS, lanes=CMFB_LANES)
     return cell, plan
 
 
@@ -290,8 +294,8 @@ def floor_plan(rows):
 
     sink, casn, switch_n, switch_p, pair_a, pair_b, tail, source, casp = range(9)
     ends = {index: (rows[index][0].name, rows[index][-1].name) for index in range(9)}
-    left_n = single("MINV1N", "MSMPN", "MSOPN", "MSBPN", "MSCPN", "MSCPD")
-    right_n = single("MSCND", "MSCNN", "MSBNN", "MSONN", "MSMNN", "MINV2N")
+    left_n = single("MINV1N", "MSBPN", "MSMPN", "MSOPN", "MSCPN", "MSCPD")
+    right_n = single("MSCND", "MSCNN", "MSONN", "MSMNN", "MSBNN", "MINV2N")
     left_p = single("MINV1P", "MSMPP", "MSOPP")
     right_p = single("MSONP", "MSMNP", "MINV2P")
     floor = [
@@ -362,6 +366,8 @@ def ota(name, design):
     origin = (plan.reserved[0] - left, plan.reserved[1] - bottom)
     cell.add_instance("XCMFB", caps, {port: port for port in CMFB_PORTS}, origin=origin)
     for strap in caps_plan.straps:
+        if strap.net in RINGS:
+            continue
         spine = plan.spine(strap.net, strap.side, inner=True)
         if spine is None:
             raise DesignError(f"{name}: CMFB net {strap.net} has no spine at the {strap.side} edge of the hole")

@@ -85,10 +85,13 @@ def tab_offsets(unit, rules):
     return {"top": offsets[0], "bottom": offsets[1]}, {"top": offsets[2], "bottom": offsets[3]}
 
 
-def plan(pattern, unit, nets, rules=None):
+def plan(pattern, unit, nets, rules=None, lanes=None, shield="VSS"):
     """Place the units and route one strap per net and plate.
 
     nets maps each label to its (top net, bottom net). Labels that share a net share its strap.
+    lanes, when given, sets the lanes from the lower core row up, each a list of (plate, net); a
+    top-plate lane of the net shield, which no unit has, is a shield strap across the array, on
+    met4, that the array ties to its guard ring at both ends. By default the straps are packed.
     """
     rules = rules or Rules()
     if pattern.kind != "mim":
@@ -156,11 +159,13 @@ def plan(pattern, unit, nets, rules=None):
     mixed = [strap for strap in straps.values() if strap.zone == "mixed"]
     left = sorted((strap for strap in mixed if strap.side == "left"), key=lambda strap: (order[strap.plate], strap.net))
     right = sorted((strap for strap in mixed if strap.side == "right"), key=lambda strap: (-order[strap.plate], strap.net))
-    lanes = pack(left, [], rules)
+    given, lanes = lanes, pack(left, [], rules)
     lanes.reverse()
     lanes = pack(right, lanes, rules)
     lanes.reverse()
     stack = zones["lower"] + lanes + list(reversed(zones["upper"]))
+    if given is not None:
+        stack = ordered_lanes(given, straps, shield, left_end, right_end)
     for index, occupants in enumerate(stack):
         for strap in occupants:
             strap.lane = index
@@ -206,14 +211,37 @@ def plan(pattern, unit, nets, rules=None):
         raise PatternError(f"straps {clash} overlap after their tabs moved aside")
     for strap in straps.values():
         strap.tabs = [(side, tab) for side, tab, _ in strap.tabs]
+    shields = [strap for occupants in stack for strap in occupants if strap.side == "both"]
+    for strap in shields:
+        strap.y = lower_top + landing + strap.lane * rules.lane
 
     sites = [Site(label, column, row, column_x[column], row_y[row]) for label, column, row in pattern.sites()]
     inner = (left_plate - rules.ring_gap, -unit.enclosure - rules.ring_gap,
              right_plate + rules.ring_gap, row_y[-1] + unit.height + unit.enclosure + rules.ring_gap)
     ring = (inner[0] - rules.ring_width, inner[1] - rules.ring_width,
             inner[2] + rules.ring_width, inner[3] + rules.ring_width)
-    ordered = sorted(straps.values(), key=lambda strap: (strap.lane, strap.side, strap.net))
+    ordered = sorted(list(straps.values()) + shields, key=lambda strap: (strap.lane, strap.side, strap.net))
     return Plan(pattern, unit, rules, sites, ordered, column_x, row_y, (lower_top, upper_bottom), ring)
+
+
+def ordered_lanes(order, straps, shield, left_end, right_end):
+    """Return the lanes in the order given, with a shield strap for each lane of the shield net."""
+    stack, placed = [], set()
+    for lane in order:
+        occupants = []
+        for plate, net in lane:
+            if (plate, net) in straps:
+                occupants.append(straps[(plate, net)])
+                placed.add((plate, net))
+            elif net == shield and plate == "top":
+                occupants.append(Strap(net, plate, "both", (), x0=left_end, x1=right_end, zone="shield"))
+            else:
+                raise PatternError(f"lane {lane} names the {plate} plate of {net}, which no unit has")
+        stack.append(occupants)
+    missing = sorted(set(straps) - placed)
+    if missing:
+        raise PatternError(f"the lanes leave out the straps {missing}")
+    return stack
 
 
 def pack(straps, lanes, rules):

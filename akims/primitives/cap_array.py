@@ -24,11 +24,14 @@ D D   D   D   D   D
 """
 
 
-def array(name, pattern, nets, ports, w_um=UNIT_UM, l_um=UNIT_UM, rules=None):
-    """Build a unit array cell from a checked pattern and the nets of each label."""
+def array(name, pattern, nets, ports, w_um=UNIT_UM, l_um=UNIT_UM, rules=None, lanes=None):
+    """Build a unit array cell from a checked pattern and the nets of each label.
+
+    lanes, when given, orders the strap lanes and may add shield straps (see straps.plan).
+    """
     width, height, enclosure = mim.unit_edges(w_um, l_um)
     unit = straps.Unit(width, height, enclosure)
-    plan = straps.plan(pattern, unit, nets, rules)
+    plan = straps.plan(pattern, unit, nets, rules, lanes=lanes)
     rules = plan.rules
     cell = Cell(name, ports, role="cap_array")
 
@@ -50,8 +53,14 @@ def array(name, pattern, nets, ports, w_um=UNIT_UM, l_um=UNIT_UM, rules=None):
         for side, tab in strap.tabs:
             draw_tab(cell, strap, side, tab, unit, rules)
         end = strap.x0 if strap.side == "left" else strap.x1 - rules.exit
-        if strap.net in ports:
+        if strap.net in ports and strap.side != "both":
             cell.add_label(strap.net, layer, (end, strap.y, end + rules.exit, strap.y + rules.track))
+
+    # Tie each shield strap to the guard ring at both ends
+    for strap in plan.straps:
+        if strap.side == "both":
+            for middle in (plan.ring[0] + rules.ring_width // 2, plan.ring[2] - rules.ring_width // 2):
+                tie_shield(cell, strap, middle, rules)
 
     # Tie each dummy outward to the guard ring
     for site in units.get(tiler.DUMMY, []):
@@ -62,6 +71,16 @@ def array(name, pattern, nets, ports, w_um=UNIT_UM, l_um=UNIT_UM, rules=None):
     middle = (bottom_side[0] + bottom_side[2]) // 2
     cell.add_label("VSS", "met1", (middle - 250, bottom_side[1], middle + 250, bottom_side[1] + rules.ring_width))
     return cell
+
+
+def tie_shield(cell, strap, x, rules):
+    """Drop a met4 shield strap to the ring's met1 at x, through via3, met3, via2, met2 and via1."""
+    y = strap.y + rules.track // 2
+    pad = rules.ring_width // 2
+    for layer, size in (("via3", rules.cut), ("via2", rules.cut), ("via1", 150)):
+        cell.add_shape(layer, (x - size // 2, y - size // 2, x + size // 2, y + size // 2), strap.net)
+    for layer in ("met3", "met2"):
+        cell.add_shape(layer, (x - pad, y - pad, x + pad, y + pad), strap.net)
 
 
 def draw_tab(cell, strap, side, tab, unit, rules):
