@@ -54,6 +54,7 @@ CMFB_NETS = {"CCP": ("CMC", "OUTP"), "CCN": ("CMC", "OUTN"), "CSP": ("CSPT", "CS
 CMFB_PORTS = ["CMC", "OUTP", "OUTN", "CSPT", "CSPB", "CSNT", "CSNB", "VSS"]
 # Strap lanes from the lower row up: a VSS shield between CMC and CSPT, and CSNT above the OUTP and
 # CSNB lane, so that no refresh capacitor's top plate runs beside CMC's strap
+CMFB_RULES = straps.Rules(ring_gap=1000, exit=800)
 CMFB_LANES = [[("bottom", "CSPB"), ("bottom", "OUTN")], [("top", "CSPT")], [("top", "VSS")], [("top", "CMC")],
               [("bottom", "OUTP"), ("bottom", "CSNB")], [("top", "CSNT")]]
 
@@ -242,9 +243,10 @@ def cmfb_array(name, design):
                           f"gives them sides of {sorted(sides)} um")
     side = sides.pop()
     pattern = tiler.parse(CMFB_PATTERN, CMFB_GROUPS, CMFB_RATIO)
-    cell = array(f"{name}_cmfb", pattern, CMFB_NETS, CMFB_PORTS, w_um=side, l_um=side, lanes=CMFB_LANES)
+    cell = array(f"{name}_cmfb", pattern, CMFB_NETS, CMFB_PORTS, w_um=side, l_um=side, rules=CMFB_RULES,
+                 lanes=CMFB_LANES)
     width, height, enclosure = mim.unit_edges(side, side)
-    plan = straps.plan(pattern, straps.Unit(width, height, enclosure), CMFB_NETS, lanes=CMFB_LANES)
+    plan = straps.plan(pattern, straps.Unit(width, height, enclosure), CMFB_NETS, rules=CMFB_RULES, lanes=CMFB_LANES)
     return cell, plan
 
 
