@@ -374,6 +374,9 @@ def ota(name, design):
         if spine is None:
             raise DesignError(f"{name}: CMFB net {strap.net} has no spine at the {strap.side} edge of the hole")
         jumper(cell, strap, origin, track, spine, plan.rules)
+    # Tie the capacitor array's ring to the p-tap ring above it
+    top = origin[1] + caps_plan.ring[3]
+    cell.add_shape("met1", (-250, top - caps_plan.rules.ring_width, 250, plan.ptap[3]), "VSS")
     mos_bands.label_ports(cell, plan, PORTS, RINGS, down=DOWN)
     return cell
 
