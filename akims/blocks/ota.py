@@ -83,9 +83,10 @@ MIN_WIDTH = 0.42
 # the tail and the inputs, INN left of INP, which run down to the bottom edge for the stage's
 # capacitors below the OTA.
 SHARED = ["VCM", "P1", "P2", "P1B", "P2B"]
-OUTER = {"left": SHARED, "right": SHARED}
+OUTER = {"left": [], "right": []}
 INNER = {"left": ["CMC", "OUTP", "CSPB", "CSPT", "FOLDP", "SRCP", "VBP", "VBNC", "IBIAS"],
          "right": ["CMC", "OUTN", "CSNB", "CSNT", "FOLDN", "SRCN", "VBPC", "VBNC", "IBIAS"]}
+EDGE = {"left": list(reversed(SHARED)), "right": list(reversed(SHARED))}
 MIDDLE = ["TAIL", ("INN", "INP")]
 DOWN = ["INP", "INN"]
 ORDER = ["CMC", "VSS"]              # CMC takes the height nearest the devices, with VSS next to it
@@ -323,7 +324,8 @@ def layout_plan(name, design):
     bottom, top = caps_plan.ring[1], caps_plan.ring[3]
     segments, bands, anchors = segments_of(rows, *floor_plan(rows))
     leaving = sorted({strap.net for strap in caps_plan.straps} - set(RINGS))
-    plan = mos_bands.plan_bands(segments, bands, RINGS, OUTER, inner=INNER, middle=MIDDLE, reserve=(right - left, top - bottom),
+    plan = mos_bands.plan_bands(segments, bands, RINGS, OUTER, inner=INNER, middle=MIDDLE, edge=EDGE,
+                                reserve=(right - left, top - bottom),
                                 leaving=leaving, down=DOWN, order=ORDER, anchors=anchors, joins=JOINS,
                                 bridges=BRIDGES)
     return rows, caps, caps_plan, plan

@@ -31,6 +31,7 @@ class BandRules(MosRules):
     inner_pitch: int = 800          # over m3.2
     inner_gap: int = 800            # a band's part to the nearest inner spine, and the hole's block to its nearest
     bridge_gap: int = 450           # the bands on either side of the well gap to a bridge in it
+    inner_least: int = 700          # met3 spine length, over m3.6 (0.24 um2 at 0.4 um wide)
 
 
 @dataclass
@@ -131,8 +132,8 @@ def _grid(value):
     return value // tech.GRID_NM * tech.GRID_NM
 
 
-def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, reserve=(0, 0), rules=None, bars=True,
-               leaving=(), down=(), order=None, anchors=None, joins=None, bridges=None):
+def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None, reserve=(0, 0), rules=None,
+               bars=True, leaving=(), down=(), order=None, anchors=None, joins=None, bridges=None):
     """Place segments of MOS units in bands and give every net its tracks, spines and ring.
 
     rows are the segments in netlist order, each drawn as a row of mos_rows. bands lists the
@@ -144,7 +145,8 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, reserve=(0
     Spines join the tracks of a net. outer maps "left" and "right" to the nets whose met1 spines
     run beside the bands there, in order from the bands outward; a net on both lists has a spine
     on both sides. inner does the same for met3 spines that run over the parts from the edges of
-    the hole outward. middle lists met3 spines about the middle, from the middle outward: a net
+    the hole outward, and edge for met3 spines that run over the outer ends of the bands, from
+    the outermost unit inward. middle lists met3 spines about the middle, from the middle outward: a net
     alone on the middle (first only), or a pair (left net, right net) mirrored about it. A track
     in a holed band reaches the spines of its part's side; a track in another band reaches the
     middle spines and those on the sides of its vias. Spines whose tracks lie in bands that do
@@ -160,7 +162,7 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, reserve=(0
     no such band carries, or to "gap" for a track in the gap between the n-well and the NMOS bands.
     """
     rules = rules or BandRules()
-    inner, middle = inner or {}, middle or []
+    inner, middle, edge = inner or {}, middle or [], edge or {}
     kinds, holed = _check(rows, bands)
 
     # Place each segment, then each band's parts about the middle, x = 0, with the hole between them
@@ -234,6 +236,7 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, reserve=(0
     for side in SIDES:
         spines += [Spine(net, side, "outer") for net in outer.get(side, [])]
         spines += [Spine(net, side, "inner") for net in inner.get(side, [])]
+        spines += [Spine(net, side, "edge") for net in edge.get(side, [])]
     for position, entry in enumerate(middle):
         if isinstance(entry, str):
             if position:
@@ -335,7 +338,8 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, reserve=(0
         ntap_x = (low - rules.ring_gap - rules.ring_width, high + rules.ring_gap + rules.ring_width)
         left, right = min(left, ntap_x[0]), max(right, ntap_x[1])
     spine_base = {"left": left - rules.spine_gap - rules.track, "right": right + rules.spine_gap}
-    for kind, lists in (("outer", outer), ("inner", inner)):
+    core = extent_x(all_units)
+    for kind, lists in (("outer", outer), ("inner", inner), ("edge", edge)):
         for side in SIDES:
             columns = []
             for net in lists.get(side, []):
@@ -351,10 +355,20 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, reserve=(0
                 if kind == "outer":
                     step = -spine.column if side == "left" else spine.column
                     spine.x = spine_base[side] + step * rules.pitch
+                elif kind == "edge" and side == "left":
+                    spine.x = core[0] + spine.column * rules.inner_pitch
+                elif kind == "edge":
+                    spine.x = core[1] - rules.inner_track - spine.column * rules.inner_pitch
                 elif side == "left":
                     spine.x = -hole_half - rules.inner_track - spine.column * rules.inner_pitch
                 else:
                     spine.x = hole_half + spine.column * rules.inner_pitch
+    for side in SIDES:
+        inners = [spine.x for spine in spines if spine.kind == "inner" and spine.side == side]
+        edges = [spine.x for spine in spines if spine.kind == "edge" and spine.side == side]
+        if inners and edges and (side == "left" and max(edges) + rules.inner_pitch > min(inners)
+                                 or side == "right" and min(edges) < max(inners) + rules.inner_pitch):
+            raise PatternError(f"the edge spines on the {side} run into the inner spines; the bands are too narrow")
 
     # Set the ends of every track; a ring's middle is beyond every spine until the rings are placed
     far = 10 ** 9
@@ -445,6 +459,9 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, reserve=(0
         ys = [track.y for track in tracks if id(spine) in track.reached]
         spine.y0 = min(ys) - rules.via_end
         spine.y1 = max(ys) + rules.track + rules.via_end
+        if spine.inner:
+            # Keep a short met3 spine above the least area (m3.6)
+            spine.y1 = max(spine.y1, spine.y0 + rules.inner_least)
         if spine.kind == "middle" and hole and spine.y1 > hole[1]:
             raise PatternError(f"the middle spine of {spine.net} runs into the hole")
     bottom = min(track.y for track in tracks)
