@@ -91,6 +91,7 @@ MIDDLE = ["TAIL", ("INN", "INP")]
 DOWN = ["INP", "INN"]
 ORDER = ["CMC", "VSS"]              # CMC takes the height nearest the devices, with VSS next to it
 JOINS = {}
+PAIRS = [("INN", "INP"), ("FOLDP", "FOLDN"), ("SRCP", "SRCN"), ("OUTP", "OUTN"), ("CSPB", "CSNB"), ("CSPT", "CSNT")]
 BRIDGES = {"IBIAS": "gap", "VBNC": "gap"}
 RINGS = {"VSS": "ptap", "VDD": "ntap"}
 STACK_PAD = 500             # met2 and met3 landing of a via stack, nm
@@ -327,7 +328,7 @@ def layout_plan(name, design):
     plan = mos_bands.plan_bands(segments, bands, RINGS, OUTER, inner=INNER, middle=MIDDLE, edge=EDGE,
                                 reserve=(right - left, top - bottom),
                                 leaving=leaving, down=DOWN, order=ORDER, anchors=anchors, joins=JOINS,
-                                bridges=BRIDGES)
+                                bridges=BRIDGES, pairs=PAIRS)
     return rows, caps, caps_plan, plan
 
 

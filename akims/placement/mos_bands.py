@@ -133,7 +133,7 @@ def _grid(value):
 
 
 def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None, reserve=(0, 0), rules=None,
-               bars=True, leaving=(), down=(), order=None, anchors=None, joins=None, bridges=None):
+               bars=True, leaving=(), down=(), order=None, anchors=None, joins=None, bridges=None, pairs=None):
     """Place segments of MOS units in bands and give every net its tracks, spines and ring.
 
     rows are the segments in netlist order, each drawn as a row of mos_rows. bands lists the
@@ -160,6 +160,9 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None,
     or else the track of a band without a hole whose vias come nearest the middle. bridges maps
     a net to a band without a hole where a track of its own joins its two spines, for a net that
     no such band carries, or to "gap" for a track in the gap between the n-well and the NMOS bands.
+    pairs lists matched nets (left net, right net): their tracks share a height where they can,
+    and where they cannot they take neighbouring heights, each nearer the devices as often as the
+    other; their spines run over the same heights.
     """
     rules = rules or BandRules()
     inner, middle, edge = inner or {}, middle or [], edge or {}
@@ -263,11 +266,14 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None,
         raise PatternError(f"nets {stray} are given spines, but no track carries them")
 
     # Decide which spines and ring sides each track reaches
+    def holed_track(track):
+        return len(parts[track.band]) > 1 and track.side != "gap"
+
     def reach(track):
-        if len(parts[track.band]) > 1:
-            return [SIDES[track.part]]
         if track.join or not track.vias:
             return list(SIDES)
+        if holed_track(track):
+            return [SIDES[track.part]]
         sides = []
         if min(track.vias) < 0:
             sides.append("left")
@@ -276,7 +282,7 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None,
         return sides
 
     def connect(track):
-        holed_band = len(parts[track.band]) > 1
+        holed_band = holed_track(track)
         sides = reach(track)
         own = [spine for spine in spines if spine.net == track.net]
         if track.net in supplies:
@@ -297,7 +303,7 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None,
         sides = {spine.side for spine in spines if spine.net == net} & set(SIDES)
         if len(sides) < 2:
             continue
-        full = [track for track in tracks if track.net == net and len(parts[track.band]) == 1]
+        full = [track for track in tracks if track.net == net and not holed_track(track)]
         if any({spine.side for spine in spines if id(spine) in track.reached} >= set(SIDES) for track in full):
             continue
         if joins and net in joins:
@@ -320,6 +326,11 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None,
             spine.low = -1
         if spine.net in leaving and spine.kind == "inner" and holed:
             spine.low, spine.high = min(spine.low, 2 * holed[0]), max(spine.high, 2 * holed[-1] + 1)
+    for first, second in pairs or []:
+        matched = [spine for spine in spines if spine.net in (first, second)]
+        low, high = min(spine.low for spine in matched), max(spine.high for spine in matched)
+        for spine in matched:
+            spine.low, spine.high = low, high
 
     pfet_units = [unit.name for number, band in enumerate(bands) if kinds[number] == mos.PFET
                   for index in band if index != HOLE for unit in rows[index]]
@@ -393,25 +404,66 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None,
         return (3 if track.net in supplies else 2, track.net, track.part)
 
     room = rules.pitch - rules.track
+    partner = {}
+    for first, second in pairs or []:
+        partner[first], partner[second] = second, first
+    balance = {}                    # per pair: zones where its left net lay nearer the devices, less the right net's
     slots = {}
+
+    def reach_of(track):
+        low, high = track.span()
+        return low - rules.via // 2 - rules.via_end, high + rules.via // 2 + rules.via_end
+
+    def fits(span, held):
+        return all(span[1] + room <= other[0] or other[1] + room <= span[0] for other in held)
+
     for number in range(len(bands)):
         for side in ("below", "above"):
             taken = []
             if side == "below" and number == well_band:
                 for slot, track in enumerate(gap_bridges):
                     track.slot = slot
-            for track in sorted((track for track in tracks if track.band == number and track.side == side), key=rank):
-                low, high = track.span()
-                low -= rules.via // 2 + rules.via_end
-                high += rules.via // 2 + rules.via_end
-                for slot, held in enumerate(taken):
-                    if all(high + room <= other_low or other_high + room <= low for other_low, other_high in held):
-                        held.append((low, high))
-                        track.slot = slot
-                        break
+            zone = sorted((track for track in tracks if track.band == number and track.side == side), key=rank)
+            placed = set()
+            for track in zone:
+                if id(track) in placed:
+                    continue
+                mate = next((other for other in zone if other.net == partner.get(track.net)
+                             and other.part == (1 - track.part if len(parts[number]) > 1 else 0)), None)
+                if mate is None:
+                    group = [track]
                 else:
-                    taken.append([(low, high)])
-                    track.slot = len(taken) - 1
+                    # Matched tracks share a height where they can and the pair is even, else they take
+                    # neighbouring heights, nearer first the net that lay farther until now
+                    lead, other = (track, mate) if (track.net, mate.net) in (pairs or []) else (mate, track)
+                    key = (lead.net, other.net)
+                    together = fits(reach_of(lead), [reach_of(other)])
+                    if together and balance.get(key, 0) == 0:
+                        group = [lead, other]
+                    else:
+                        group = [lead, other] if balance.get(key, 0) <= 0 else [other, lead]
+                        balance[key] = balance.get(key, 0) + (1 if group[0] is lead else -1)
+                        together = False
+                if mate is None or together:
+                    spans = [reach_of(member) for member in group]
+                    slot = next((index for index, held in enumerate(taken) if all(fits(span, held) for span in spans)),
+                                len(taken))
+                    if slot == len(taken):
+                        taken.append([])
+                    for member, span in zip(group, spans):
+                        taken[slot].append(span)
+                        member.slot = slot
+                else:
+                    spans = [reach_of(member) for member in group]
+                    slot = next((index for index in range(len(taken) + 1)
+                                 if (index >= len(taken) or fits(spans[0], taken[index]))
+                                 and (index + 1 >= len(taken) or fits(spans[1], taken[index + 1]))), len(taken))
+                    while len(taken) < slot + 2:
+                        taken.append([])
+                    for offset, (member, span) in enumerate(zip(group, spans)):
+                        taken[slot + offset].append(span)
+                        member.slot = slot + offset
+                placed.update(id(member) for member in group)
             slots[(number, side)] = len(taken)
 
     # Stack the bands with their tracks, below for columns and above for gates
@@ -462,6 +514,12 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None,
         if spine.inner:
             # Keep a short met3 spine above the least area (m3.6)
             spine.y1 = max(spine.y1, spine.y0 + rules.inner_least)
+    for first, second in pairs or []:
+        matched = [spine for spine in spines if spine.net in (first, second)]
+        low, high = min(spine.y0 for spine in matched), max(spine.y1 for spine in matched)
+        for spine in matched:
+            spine.y0, spine.y1 = low, high
+    for spine in spines:
         if spine.kind == "middle" and hole and spine.y1 > hole[1]:
             raise PatternError(f"the middle spine of {spine.net} runs into the hole")
     bottom = min(track.y for track in tracks)
