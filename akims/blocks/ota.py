@@ -76,23 +76,22 @@ INVERTERS = {"MINV1": ("P1", "P1B"), "MINV2": ("P2", "P2B")}
 SWITCH_LENGTH = 0.15
 MIN_WIDTH = 0.42
 
-# Spines. The clocks, VCM and the bias nets run beside the bands on met1, on both sides where both
-# halves of a holed band use them. The other nets run on met3 over the bands: from the edges of the
-# hole outward, the CMFB nets, the outputs, the fold nodes and the PMOS sources, each on its own
-# half (INN's pair device drains into FOLDP, so the P nets are on the left), and about the middle
-# the tail and the inputs, INN left of INP, which run down to the bottom edge for the stage's
-# capacitors below the OTA.
+# Spines, all on met3 over the bands, so that none widens the cell. From the edges of the hole
+# outward run the CMFB nets (CMC nearest the capacitors), the outputs, the fold nodes, the PMOS
+# sources and the bias nets, each net of a matched pair on its own half: INN's pair device drains
+# into FOLDP, so the P nets are on the left. The clocks and VCM, which both halves of the switch
+# rows use, run over the outer ends of the bands on both sides, clear of the sinks and of CMC.
+# About the middle run the tail and the inputs, INN left of INP, down to the bottom edge for the
+# stage's capacitors below the OTA.
 SHARED = ["VCM", "P1", "P2", "P1B", "P2B"]
-OUTER = {"left": [], "right": []}
 INNER = {"left": ["CMC", "OUTP", "CSPB", "CSPT", "FOLDP", "SRCP", "VBP", "VBNC", "IBIAS"],
          "right": ["CMC", "OUTN", "CSNB", "CSNT", "FOLDN", "SRCN", "VBPC", "VBNC", "IBIAS"]}
 EDGE = {"left": list(reversed(SHARED)), "right": list(reversed(SHARED))}
 MIDDLE = ["TAIL", ("INN", "INP")]
 DOWN = ["INP", "INN"]
-ORDER = ["CMC", "VSS"]              # CMC takes the height nearest the devices, with VSS next to it
-JOINS = {}
 PAIRS = [("INN", "INP"), ("FOLDP", "FOLDN"), ("SRCP", "SRCN"), ("OUTP", "OUTN"), ("CSPB", "CSNB"), ("CSPT", "CSNT")]
-BRIDGES = {"IBIAS": "gap", "VBNC": "gap"}
+ORDER = ["CMC", "VSS"]              # in each band, CMC takes the height nearest the devices, then VSS
+BRIDGES = {"IBIAS": "gap", "VBNC": "gap"}   # both halves of a holed band use them; joined below the sinks
 RINGS = {"VSS": "ptap", "VDD": "ntap"}
 STACK_PAD = 500             # met2 and met3 landing of a via stack, nm
 SHARED_DUMMY_L = 0.3        # um
@@ -282,10 +281,11 @@ def floor_plan(rows):
     each band centres where it is not centred as a whole.
 
     The PMOS bands sit at the bottom in one n-well: the input pair's two rows in the middle of the
-    two lowest bands, between the PMOS sources and the bias devices (first band) and the PMOS
-    cascodes (second), and the tail between the CMFB switch pfets above them. The NMOS bands hold the
-    sinks with the NMOS bias devices, then the NMOS cascodes and the CMFB switch nfets on both sides
-    of the hole in which the CMFB capacitors sit. The P half of each matched pair is on the left.
+    two lowest bands, between the PMOS sources and the PMOS bias devices (first band) and between
+    the PMOS cascodes (second), and the tail between the halves of the CMFB switch pfets (third).
+    Above them the sinks, and beside the hole in which the CMFB capacitors sit, the NMOS cascodes,
+    the CMFB switch nfets (the control switches nearest the hole) and the NMOS bias devices. The P
+    half of each matched pair is on the left, and the N half is its mirror image on the right.
     """
     names = {unit.name for row in rows for unit in row}
 
@@ -325,10 +325,9 @@ def layout_plan(name, design):
     bottom, top = caps_plan.ring[1], caps_plan.ring[3]
     segments, bands, anchors = segments_of(rows, *floor_plan(rows))
     leaving = sorted({strap.net for strap in caps_plan.straps} - set(RINGS))
-    plan = mos_bands.plan_bands(segments, bands, RINGS, OUTER, inner=INNER, middle=MIDDLE, edge=EDGE,
-                                reserve=(right - left, top - bottom),
-                                leaving=leaving, down=DOWN, order=ORDER, anchors=anchors, joins=JOINS,
-                                bridges=BRIDGES, pairs=PAIRS)
+    plan = mos_bands.plan_bands(segments, bands, RINGS, {}, inner=INNER, middle=MIDDLE, edge=EDGE,
+                                reserve=(right - left, top - bottom), leaving=leaving, down=DOWN, order=ORDER,
+                                anchors=anchors, bridges=BRIDGES, pairs=PAIRS)
     return rows, caps, caps_plan, plan
 
 
@@ -377,6 +376,7 @@ def ota(name, design):
         if spine is None:
             raise DesignError(f"{name}: CMFB net {strap.net} has no spine at the {strap.side} edge of the hole")
         jumper(cell, strap, origin, track, spine, plan.rules)
+
     # Tie the capacitor array's ring to the p-tap ring above it
     top = origin[1] + caps_plan.ring[3]
     cell.add_shape("met1", (-250, top - caps_plan.rules.ring_width, 250, plan.ptap[3]), "VSS")
