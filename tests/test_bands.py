@@ -149,14 +149,14 @@ def cmfb_pattern():
 def test_shield_lane_separates_cmc_from_the_refresh_plates():
     plan = straps.plan(cmfb_pattern(), straps.Unit(4000, 4000, 140), ota.CMFB_NETS, lanes=ota.CMFB_LANES)
     lanes = {}
-    for strap in plan.straps:
+    for strap in plan.straps + plan.shields:
         lanes.setdefault(strap.lane, []).append((strap.plate, strap.net))
     print("lanes from the lower row up:", [lanes[index] for index in sorted(lanes)])
     cmc = next(strap.lane for strap in plan.straps if strap.net == "CMC")
     for neighbour in (cmc - 1, cmc + 1):
         tops = [net for plate, net in lanes.get(neighbour, []) if plate == "top"]
         assert tops in ([], ["VSS"]), f"CMC's strap runs beside {tops}"
-    shield = next(strap for strap in plan.straps if strap.net == "VSS")
+    shield = next(strap for strap in plan.shields if strap.net == "VSS")
     assert (shield.x0, shield.x1) == (min(strap.x0 for strap in plan.straps), max(strap.x1 for strap in plan.straps))
 
 
@@ -164,7 +164,7 @@ def test_default_lanes_unchanged():
     pattern = cmfb_pattern()
     unit = straps.Unit(4000, 4000, 140)
     packed = straps.plan(pattern, unit, ota.CMFB_NETS)
-    assert not [strap for strap in packed.straps if strap.side == "both"]
+    assert not packed.shields and not [strap for strap in packed.straps if strap.side == "both"]
     with pytest.raises(tiler.PatternError, match="leave out the straps"):
         straps.plan(pattern, unit, ota.CMFB_NETS, lanes=ota.CMFB_LANES[:-1])
     with pytest.raises(tiler.PatternError, match="which no unit has"):

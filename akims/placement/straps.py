@@ -75,6 +75,7 @@ class Plan:
     row_y: list
     channel: tuple                  # lowest and highest y of the strap channel
     ring: tuple                     # outer box of the guard ring
+    shields: list = field(default_factory=list)     # shield straps across the array, tied to the ring
 
 
 def tab_offsets(unit, rules):
@@ -220,8 +221,8 @@ def plan(pattern, unit, nets, rules=None, lanes=None, shield="VSS"):
              right_plate + rules.ring_gap, row_y[-1] + unit.height + unit.enclosure + rules.ring_gap)
     ring = (inner[0] - rules.ring_width, inner[1] - rules.ring_width,
             inner[2] + rules.ring_width, inner[3] + rules.ring_width)
-    ordered = sorted(list(straps.values()) + shields, key=lambda strap: (strap.lane, strap.side, strap.net))
-    return Plan(pattern, unit, rules, sites, ordered, column_x, row_y, (lower_top, upper_bottom), ring)
+    ordered = sorted(straps.values(), key=lambda strap: (strap.lane, strap.side, strap.net))
+    return Plan(pattern, unit, rules, sites, ordered, column_x, row_y, (lower_top, upper_bottom), ring, shields)
 
 
 def ordered_lanes(order, straps, shield, left_end, right_end):

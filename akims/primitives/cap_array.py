@@ -53,14 +53,8 @@ def array(name, pattern, nets, ports, w_um=UNIT_UM, l_um=UNIT_UM, rules=None, la
         for side, tab in strap.tabs:
             draw_tab(cell, strap, side, tab, unit, rules)
         end = strap.x0 if strap.side == "left" else strap.x1 - rules.exit
-        if strap.net in ports and strap.side != "both":
+        if strap.net in ports:
             cell.add_label(strap.net, layer, (end, strap.y, end + rules.exit, strap.y + rules.track))
-
-    # Tie each shield strap to the guard ring at both ends
-    for strap in plan.straps:
-        if strap.side == "both":
-            for middle in (plan.ring[0] + rules.ring_width // 2, plan.ring[2] - rules.ring_width // 2):
-                tie_shield(cell, strap, middle, rules)
 
     # Tie each dummy outward to the guard ring
     for site in units.get(tiler.DUMMY, []):
@@ -70,6 +64,12 @@ def array(name, pattern, nets, ports, w_um=UNIT_UM, l_um=UNIT_UM, rules=None, la
     bottom_side = plan.ring
     middle = (bottom_side[0] + bottom_side[2]) // 2
     cell.add_label("VSS", "met1", (middle - 250, bottom_side[1], middle + 250, bottom_side[1] + rules.ring_width))
+
+    # Draw each shield strap across the array, tied to the guard ring at both ends
+    for strap in plan.shields:
+        cell.add_shape("met4", (strap.x0, strap.y, strap.x1, strap.y + rules.track), strap.net)
+        for middle in (plan.ring[0] + rules.ring_width // 2, plan.ring[2] - rules.ring_width // 2):
+            tie_shield(cell, strap, middle, rules)
     return cell
 
 
