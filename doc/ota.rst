@@ -269,45 +269,158 @@ in two, 4.425 um in three), so the cascode bias diodes keep one finger.
 Layout
 ------
 
-Each OTA is drawn from the same description as its schematic, as rows of
-units placed by ``akims.placement.mos_rows``. From the bottom, the NMOS rows hold the
-sinks with the NMOS bias devices, the NMOS cascodes with the VBNC diode, and
-the switch nfets with the charge-return nfets. The PMOS rows sit in one
-n-well inside an n-tap ring and hold the switch pfets, the input pair as
-``A B`` over ``B A`` (each device in two units), the tail between the VBP
-diode and the VBNC source, the PMOS sources around the VBPC diode, and the
-PMOS cascodes. Every matched row ends in a one-finger dummy on the net of
-the diffusion that it meets. Dummies beside the L = 0.25 um pair are drawn
-at L = 0.3 um, because a one-finger gate under 0.27 um needs a contact bar
+You get each OTA's layout from the same description as its schematic.
+``akims.blocks.ota`` cuts the rows of units into segments (a matched device
+with its dummy, a bias device, one switch) and places them side by side in
+bands with ``akims.placement.mos_bands``, which adds the devices in their
+netlist order, so the floor plan never changes the schematic netlist.
+``floor_plan`` in ``akims/blocks/ota.py`` lists the bands, and the layout
+constants beside it (``INNER``, ``EDGE``, ``MIDDLE``, ``PAIRS``, ``ORDER``
+and ``BRIDGES``) say where each spine runs. The cell's origin is on the axis
+of symmetry (x = 0), at the lowest track of the bottom band (y = 0).
+
+From the bottom, you find these bands.
+
+- Three PMOS bands in one n-well inside an n-tap ring. The first holds the
+  input pair's lower row (``MINP1 MINN1``) between the VBP diode and the
+  VBNC source, with the PMOS sources outside them and the VBPC diode at its
+  right end. The second holds the pair's upper row (``MINN2 MINP2``) between
+  the PMOS cascodes, so the pair is ``A B`` over ``B A`` at the bottom of the
+  cell. The third holds the tail between the two halves of the CMFB switch
+  pfets, each half with its inverter outermost.
+- The sinks, MSINKP left and MSINKN right, as one band above the n-well.
+- Beside a hole in which the CMFB capacitors sit: the NMOS cascodes, the CMFB
+  switch nfets with the control switch and its charge-return nfet nearest
+  the hole and the bias switch outermost but one, and the NMOS bias devices
+  (MBN and MBPSINK left, MBPCSINK and MBNC right). The array is the
+  common-centroid ``CCP CSN`` over ``CSP CCN`` with its ring of dummies and
+  its own p-tap ring, which a met1 strap ties to the OTA's ring above it.
+
+Every matched row keeps a one-finger dummy at each end, on the net of the
+diffusion that it meets. Dummies beside the L = 0.25 um pair are drawn at
+L = 0.3 um, because a one-finger gate under 0.27 um needs a contact bar
 wider than itself and could not share the diffusion. The P half of every
-matched row is on the left and the N half on the right, and the spines of
-the P nets (OUTP, FOLDP, SRCP, INP and the P-side CMFB nets) are on the left
-at the same distances as the N nets on the right. The CMFB capacitors sit
-above the rows in a common-centroid array (``CCP CSN`` over ``CSP CCN``) with
-a ring of dummies and its own p-tap ring, and each strap is jumpered to its
-spine. The refresh capacitors' top plates now reach only the nfet row, so
-their nets are given a spine of their own to meet the straps.
+matched pair is on the left, and the N half is its mirror image on the
+right.
 
-Tap bars run between neighbouring rows of one kind. Without them, Magic
-found diffusion more than 15 um from a tap in the middle of the rows (LU.2
-and LU.3). Each bar stops 0.27 um short of its ring and is tied to it in li1,
-so the ring keeps one hole around every device, as the guard-ring rule
-requires. A p-tap ring tied to VSS closes around the whole OTA.
+Each band has a met2 track for each source and drain net below its devices
+and one for each gate net above them. Tracks whose spans do not meet share a
+height. Matched tracks (INN and INP, FOLDP and FOLDN, SRCP and SRCN, OUTP
+and OUTN, CSPB and CSNB, CSPT and CSNT) share a height where they can. In the
+pair's lower row their spans cross, so they take neighbouring heights, and in
+the upper row they take them in the other order, so that each input and each
+fold node lies nearest the devices once.
 
-In ``signoff run signoff/dac.toml`` on the committed designs, run on
-2026-12-21, both OTAs pass DRC, LVS (68 devices and 11 ports each) and
-extraction, and ``make check-rings`` passes on both. The areas before and
-after the CMFB moved to the sinks are these.
+All spines run on met3 over the bands, so none widens the cell, and each net
+of a matched pair runs at the same distance from the axis as its partner.
 
-============ ================= ================= ================
-cell         before (um²)      after (um²)       wiring after (fF)
-============ ================= ================= ================
-``ota_fc``   9,197             9,111             906
-``ota_hold`` 24,835            24,614            2,457
-============ ================= ================= ================
+- About the middle: TAIL on the axis, INN left of it and INP right. The
+  input spines run down to the bottom edge, for the stage's capacitors below
+  the OTA.
+- From the edges of the hole outward: CMC nearest the capacitors, then
+  OUTP and OUTN, CSPB and CSNB, CSPT and CSNT, FOLDP and FOLDN, SRCP and SRCN,
+  VBP (left) and VBPC (right), and VBNC and IBIAS on both sides. Spines whose
+  bands do not meet share a column. The CMFB straps leave the array on met4
+  and drop to these spines through via3.
+- Over the outer ends of the bands: VCM, P1, P2, P1B and P2B on both sides,
+  because both halves of the switch rows use them. They stay outside the
+  sinks, so no clock spine crosses CMC's gate track.
 
-The tail is no longer widened by a trim, so its row is lower, while the
-switch rows grew taller. ``ota_fc`` lost 1 % of its area.
+IBIAS and VBNC, which both halves of a holed band use and no band without a
+hole carries, join their two spines through met2 bridges in the gap between
+the n-well and the sinks. P1, P2, P1B, P2B and VCM join theirs through the
+tracks of the switch pfets' band.
+
+Tap bars run between neighbouring bands of one kind, and beside the hole they
+stop short of it. Without them, Magic found diffusion more than 15 um from a
+tap in the middle of the rows (LU.2 and LU.3). Each bar stops 0.27 um short of
+its ring and is tied to it in li1, so the ring keeps one hole around every
+device, as the guard-ring rule requires. A p-tap ring tied to VSS closes
+around the whole OTA.
+
+Ports
+~~~~~
+
+The labels of ``ota_fc`` sit at these places, in um in the cell's own frame.
+The cell spans x from -28.5 to 28.5 and y from -3.035 to 71.175.
+
+======== ======= ================= =============================================
+port     layer   label at (x, y)   where
+======== ======= ================= =============================================
+INN      met3    (-0.80, -2.71)    bottom end of its spine, at the bottom edge
+INP      met3    (0.80, -2.71)     bottom end of its spine, at the bottom edge
+OUTP     met3    (-14.47, 10.82)   its spine, left of the hole, at the PMOS cascodes
+OUTN     met3    (14.47, 10.82)    its spine, right of the hole
+CMC      met3    (-13.67, 37.52)   its spine, left edge of the hole, at the sinks
+VCM      met3    (-22.07, 20.76)   its left spine, at the switch pfets
+IBIAS    met3    (-19.27, 30.40)   its left spine, at its bridge below the sinks
+P1       met3    (-22.87, 27.25)   its left spine, at the switch pfets
+P2       met3    (-23.67, 28.45)   its left spine, at the switch pfets
+VDD      met1    (-26.52, 14.87)   left side of the n-tap ring
+VSS      met1    (-28.13, 34.07)   left side of the p-tap ring
+======== ======= ================= =============================================
+
+INN and INP are 1.6 um apart, with TAIL between them; the stage joins its P
+summing node TOPP to INN and TOPN to INP from below. OUTP, the CMFB nets and
+the P-side nets are on the left, where the stage's P-side feedback switches
+are.
+
+Shielding CMC
+~~~~~~~~~~~~~
+
+CMC is the gate of both sinks, so a clock edge coupled onto it moves the
+output common mode. The layout keeps CMC's wiring away from the clocks and
+from the refresh capacitors' top plates (CSPT, CSNT):
+
+- In the CMFB array, CMC's strap runs with a VSS shield strap between it and
+  CSPT's, tied to the array's ring at both ends, and CSNT's strap runs above
+  the OUTP and CSNB lane (``CMFB_LANES``).
+- CMC's spine is the one nearest the capacitors, so its jumper is the
+  shortest, and OUTP's spine lies between it and the other CMFB spines.
+- In each band, CMC's track takes the height nearest the devices.
+- The clock spines run outside the sinks, and the bias switch sits away
+  from the control switch.
+
+You measure the coupling from the extracted netlist: run ``signoff extract
+signoff/dac.toml ota_fc ota_hold``, which writes
+``build/extracted/CELL.spice``, and sum the capacitors between CMC and each
+net. On 2026-12-21 it gave these figures, in fF, for the layout before this
+one (commit 517b4e4) and for this one.
+
+============ ====== ===== ===== ===== ===== ===== ===== =====
+cell         layout CSPT  CSNT  P1B   P2B   P1    P2    sum
+============ ====== ===== ===== ===== ===== ===== ===== =====
+``ota_fc``   before 10.08 1.06  0.91  0.38  0.01  0.06  12.50
+``ota_fc``   after  0.81  0.52  0.01  0.23  0.00  0.08  1.65
+``ota_hold`` before 16.27 1.41  0.96  0.55  0.02  0.08  19.28
+``ota_hold`` after  1.05  0.95  0.02  0.34  0.02  0.13  2.51
+============ ====== ===== ===== ===== ===== ===== ===== =====
+
+Most of what remains is inside the control switch (CSPT or CSNT beside CMC
+across one gate, 0.44 um apart) and the charge-return nfet, whose gate is on
+P2B by design. CSPT's 10 fF came from its spine beside CMC's over the whole
+height of the old layout.
+
+Areas
+~~~~~
+
+In ``signoff run signoff/dac.toml``, run on 2026-12-21, both OTAs pass DRC,
+LVS (68 devices and 11 ports each) and extraction, and ``make check-rings``
+passes on both. The areas before (commit 517b4e4) and after the banded
+layout are these.
+
+============ ============================ ============================ ==============
+cell         before (um, um²)             after (um, um²)              wiring (fF)
+============ ============================ ============================ ==============
+``ota_fc``   77.39 x 117.72 = 9,111       57.00 x 74.21 = 4,230        906 / 613
+``ota_hold`` 186.68 x 131.85 = 24,614     167.90 x 85.27 = 14,317      2,457 / 1,709
+============ ============================ ============================ ==============
+
+``ota_fc`` lost 54 % of its area and ``ota_hold`` 42 %. The height of the
+CMFB array (31 um for ``ota_fc``) sets the height of the NMOS part, and the
+tail with the switch pfets sets the width. The hole's flanks stay partly
+empty above the bias devices, because only NMOS devices can sit beside the
+array's p-tap ring.
 
 The pictures below were drawn from the built GDS by
 
@@ -448,9 +561,11 @@ printed. Against the design with its CMFB on the tail, the gain moved by
 and -14.5 uA to -3.5 uA (``ota_hold``), because the tail now mirrors VBP at
 its drawn ratio instead of taking the current that the CMFB set.
 
-The loop figures on the extracted netlists, from ``python3 -m
-akims.sizing.ota --extracted build/extracted`` after ``signoff extract`` of
-the same designs, run on 2026-12-21:
+You get the loop figures of the extracted netlists by running ``signoff
+extract signoff/dac.toml ota_fc ota_hold`` and then ``python3 -m
+akims.sizing.ota --extracted build/extracted``. The table gives them for the
+layout before the banded one (commit 517b4e4) and for the banded layout,
+each run on 2026-12-21, as before / after:
 
 .. list-table::
    :header-rows: 1
@@ -461,37 +576,39 @@ the same designs, run on 2026-12-21:
      - ``ota_hold`` loop unity (MHz)
      - ``ota_hold`` phase margin (deg)
    * - tt
-     - 69.3
-     - 74.9
-     - 67.8
-     - 77.3
+     - 69.3 / 71.1
+     - 74.9 / 74.6
+     - 67.8 / 70.2
+     - 77.3 / 77.3
    * - ss_hot
-     - 61.1
-     - 75.3
-     - 60.0
-     - 77.7
+     - 61.1 / 62.7
+     - 75.3 / 74.8
+     - 60.0 / 62.1
+     - 77.7 / 77.6
    * - ff_cold
-     - 81.4
-     - 74.1
-     - 79.9
-     - 76.4
+     - 81.4 / 83.7
+     - 74.1 / 73.8
+     - 79.9 / 83.0
+     - 76.4 / 76.4
    * - sf
-     - 70.2
-     - 75.5
-     - 67.6
-     - 77.7
+     - 70.2 / 72.2
+     - 75.5 / 75.1
+     - 67.6 / 70.0
+     - 77.7 / 77.7
    * - fs
-     - 68.2
-     - 74.5
-     - 68.1
-     - 76.9
+     - 68.2 / 70.0
+     - 74.5 / 74.1
+     - 68.1 / 70.5
+     - 76.9 / 76.9
 
-Extraction lowers the loop unity-gain frequency by 13 % to 15 %. The larger
-CMFB switches add their junction capacitance to each output through the
-closed output switch, so the extracted figures at ``ss_hot`` fell from
-64.6 MHz to 61.1 MHz (``ota_fc``) and from 63.4 MHz to 60.0 MHz
-(``ota_hold``), which meets the 60 MHz target with no margin. The hold's
-loop is checked again at its own feedback factor with the hold.
+Against the schematic, extraction lowers the loop unity-gain frequency by 9 %
+to 13 % on the banded layout, and it did by 12 % to 15 % before. The larger CMFB switches add their
+junction capacitance to each output through the closed output switch, and on
+the old layout the extracted figures at ``ss_hot`` fell to 61.1 MHz
+(``ota_fc``) and 60.0 MHz (``ota_hold``), at the 60 MHz target with no
+margin. The shorter wiring of the banded layout gives back 1.6 MHz and
+2.1 MHz there, so both OTAs now meet the target with 3.5 % to 4.5 % to spare. The
+hold's loop is checked again at its own feedback factor with the hold.
 
 Bench figures
 -------------
@@ -503,11 +620,12 @@ a large inductor from the sinks' bias level (the IBIAS node) plus 100 times
 the output common-mode error. You run a bench on the schematic with
 ``signoff sim signoff/dac.toml ota --schematic`` and on the extracted
 netlist by leaving out ``--schematic`` (and the same for ``ota_hold``). The
-tables give the schematic figure, then the extracted one, from those
-commands on the same designs, run on 2026-12-21. The balance figures are the capacitance on
-INP less that on INN and on OUTP less that on OUTN, in fF, from the current
-that 1 V at 1 MHz drives into each node. The schematic is symmetric and
-reads under 0.001 fF, printed as 0.00.
+tables give the schematic figure, then the extracted one of the banded
+layout, from those commands on the committed designs, run on 2026-12-21.
+The balance figures are the capacitance on INP less that on INN and on OUTP
+less that on OUTN, in fF, from the current that 1 V at 1 MHz drives into
+each node. The schematic is symmetric and reads under 0.001 fF, printed as
+0.00.
 
 ``ota_fc`` (schematic / extracted):
 
@@ -524,43 +642,43 @@ reads under 0.001 fF, printed as 0.00.
      - ``cm_error_mv`` (extracted)
    * - tt
      - 70.75 / 70.75
-     - 66.90 / 66.88
-     - 124.3 / 108.0
+     - 66.90 / 66.84
+     - 124.3 / 111.6
      - 103.7 / 103.7
-     - 0.00 / -0.48
-     - 0.00 / 4.99
+     - 0.00 / 0.08
+     - 0.00 / 1.53
      - -0.001
    * - ss_hot
      - 70.50 / 70.48
-     - 64.06 / 64.16
-     - 109.0 / 93.8
+     - 64.06 / 64.13
+     - 109.0 / 96.9
      - 104.8 / 103.8
-     - 0.00 / -0.48
-     - 0.00 / 4.59
+     - 0.00 / 0.08
+     - 0.00 / 1.62
      - -0.009
    * - ff_cold
      - 70.41 / 70.46
-     - 68.13 / 68.12
-     - 146.2 / 128.7
+     - 68.12 / 68.09
+     - 146.2 / 133.2
      - 101.3 / 102.6
-     - 0.00 / -0.48
-     - 0.00 / 5.79
+     - 0.00 / 0.08
+     - 0.00 / 1.34
      - 0.002
    * - sf
      - 70.53 / 70.75
-     - 66.71 / 66.81
-     - 125.9 / 109.8
+     - 66.71 / 66.78
+     - 125.8 / 113.5
      - 105.6 / 105.6
-     - 0.00 / -0.48
-     - 0.00 / 5.00
+     - 0.00 / 0.08
+     - 0.00 / 1.53
      - 0.014
    * - fs
      - 70.94 / 70.74
-     - 67.03 / 66.92
-     - 122.5 / 106.1
+     - 67.03 / 66.89
+     - 122.5 / 109.6
      - 101.7 / 101.7
-     - 0.00 / -0.48
-     - 0.00 / 4.99
+     - 0.00 / 0.08
+     - 0.00 / 1.52
      - -0.017
 
 ``ota_hold`` (schematic / extracted):
@@ -574,62 +692,68 @@ reads under 0.001 fF, printed as 0.00.
      - ``supply_ua``
      - ``input_balance_ff``
      - ``output_balance_ff``
+     - ``cm_error_mv`` (extracted)
    * - tt
      - 68.63 / 68.63
-     - 174.6 / 153.9
+     - 174.6 / 158.1
      - 406.9 / 406.9
-     - 0.00 / -0.73
-     - 0.00 / 9.03
+     - 0.00 / 0.06
+     - 0.00 / 1.45
+     - -0.001
    * - ss_hot
      - 68.17 / 68.14
-     - 153.3 / 134.4
+     - 153.3 / 138.2
      - 411.3 / 410.6
-     - 0.00 / -0.73
-     - 0.00 / 6.92
+     - 0.00 / 0.07
+     - 0.00 / 1.68
+     - -0.002
    * - ff_cold
      - 68.56 / 68.62
-     - 206.9 / 183.5
+     - 206.9 / 188.8
      - 400.1 / 401.0
-     - 0.00 / -0.74
-     - 0.00 / 13.21
+     - 0.00 / 0.06
+     - 0.00 / 1.02
+     - 0.000
    * - sf
      - 68.32 / 68.38
-     - 174.5 / 153.9
+     - 174.5 / 158.2
      - 407.8 / 405.1
-     - 0.00 / -0.73
-     - 0.00 / 9.25
+     - 0.00 / 0.06
+     - 0.00 / 1.43
+     - -0.003
    * - fs
      - 68.90 / 68.82
-     - 174.4 / 153.8
+     - 174.4 / 158.0
      - 405.8 / 408.5
-     - 0.00 / -0.73
-     - 0.00 / 8.84
+     - 0.00 / 0.06
+     - 0.00 / 1.47
+     - 0.001
 
 The ``ota_gain`` row is met on the extracted ``ota_fc`` at every corner, at
 70.46 dB or more in ``signoff run signoff/dac.toml``. Extraction adds no
-resistance (the cells use the default "c" parasitics), so the gain stays
-within 0.3 dB and the current within 1.5 %, while the unity-gain frequency
-falls by 12 % to 14 %.
+resistance (the cells use the default "c" parasitics), so the gain, the
+supply current and the output common-mode error read as on the old layout
+to the last digit printed, and the gain stays within 0.3 dB of the
+schematic.
 
-The outputs are less balanced than before the change: 4.6 fF to 5.8 fF on
-``ota_fc`` (1.1 fF to 1.3 fF before) and 6.9 fF to 13.2 fF on ``ota_hold``
-(2.1 fF to 2.8 fF before). The extracted netlist of ``ota_fc`` shows where.
-The OUTP track runs beside the P1B track in both switch rows (4.6 fF from P1B
-to OUTP and none to OUTN), because the tracks of a row are ordered by name,
-and P1B, P2B, IBIAS and VBNC have their spines on the left while P1, P2 and
-VCM have theirs on the right. The wider switches lengthened those tracks.
-The inputs stay within 0.5 fF and 0.75 fF. Note that P1B changes 50 ns before
-the next stage samples, so its coupling is settled out when the output is
-read, but the clock lines' shield and track order belong to the OTA
-relayout that comes with the stage layout.
+The banded layout is better balanced than the old one. On ``ota_fc`` the
+inputs read 0.08 fF (-0.48 fF before) and the outputs 1.34 fF to 1.62 fF
+(4.59 fF to 5.79 fF before); on ``ota_hold`` the inputs read 0.06 fF to
+0.07 fF (-0.73 fF to -0.74 fF before) and the outputs 1.02 fF to 1.68 fF
+(6.92 fF to 13.21 fF before). The old outputs were unbalanced by the OUTP
+track beside the P1B track in both switch rows. Each input and each fold
+node now lies nearest the devices once over the pair's two rows, and the
+clock spines run over the outer ends of the bands on both sides. What is
+left on the outputs comes mostly from the CMFB array, whose common-centroid
+straps leave CMC's strap and jumper on the left, beside OUTP's spine.
 
 Faults
 ------
 
 With the four cascodes of ``ota_fc`` cut to L = 0.15 um at their sized
 widths (``cascode_l_min``), the extracted bench gave 52.9 dB to 53.7 dB in
-the faults check of ``signoff run`` on 2026-12-21, so the fault breaks the
-60 dB row. With the p-tap ring of the OTAs left out
+the faults check of ``signoff run`` on 2026-12-21 (52.95 dB to 53.71 dB on
+the banded layout), so the fault breaks the 60 dB row. With the p-tap ring of the OTAs left out
 (``guard_ring_removed_ota``), ``make check-rings`` exits with 2 and prints
 "no closed tap ring around the devices".
 

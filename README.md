@@ -50,9 +50,9 @@ The sizing script uses the standard library only. numpy, which the behavioural m
 
 The top plate (`capm`, reached through `via3` from `met4`) is always the summing-node side, and the bottom plate is `met3`. Dummies have both plates tied to VSS, and a p-tap guard ring around each array is tied to VSS. Top-plate straps and their ports are on `met4`, bottom-plate straps and their ports on `met2`, and VSS is labelled on the guard ring's `met1`.
 
-Every MOS cell sits in a closed p-tap ring tied to VSS, and its PMOS devices sit in an n-well inside a closed n-tap ring tied to VDD. A port is labelled on its `met1` spine where it has one, otherwise on its `met2` track, and VDD and VSS on their rings.
+Every MOS cell sits in a closed p-tap ring tied to VSS, and its PMOS devices sit in an n-well inside a closed n-tap ring tied to VDD. A port is labelled on its `met1` spine where it has one, otherwise on its `met2` track, and VDD and VSS on their rings. The OTAs label their signal ports on their `met3` spines.
 
-In `signoff run signoff/dac.toml` on this version (2026-12-21), every drawn cell passes DRC, LVS and extraction. The areas are 1,650 um² (`cap_array`), 2,598 um² (`cap_array_hold`), 204 um² (`tgate`), 136 um² (`switch`), 121 um² (`inv`), 173 um² (`nand2`), 183 um² (`nor2`), 207 um² (`mirror`), 261 um² (`diff_pair`), 9,111 um² (`ota_fc`) and 24,614 um² (`ota_hold`). `dac_stage` has no layout yet, so `signoff` notes it and judges its rows on the schematic.
+In `signoff run signoff/dac.toml` on this version (2026-12-21), every drawn cell passes DRC, LVS and extraction. The areas are 1,650 um² (`cap_array`), 2,598 um² (`cap_array_hold`), 204 um² (`tgate`), 136 um² (`switch`), 121 um² (`inv`), 173 um² (`nand2`), 183 um² (`nor2`), 207 um² (`mirror`), 261 um² (`diff_pair`), 4,230 um² (`ota_fc`) and 14,317 um² (`ota_hold`). `dac_stage` has no layout yet, so `signoff` notes it and judges its rows on the schematic.
 
 ## Describing an array
 
@@ -98,6 +98,8 @@ rows = mos_rows.rows_from_pattern(pattern, units)
 
 `mos_rows.plan_rows` (in `akims.placement.mos_rows`) stacks the rows, bottom row first, and gives every row a `met2` track below it for each source and drain net and one above it for each gate net. A net with more than one track gets a `met1` spine beside the rows, and the spines alternate between the left and the right side in name order, so INP and INN, or DP and DN, are wired alike. The order of the signal tracks alternates from row to row for the same reason. `mos_rows.draw_rows` then draws the devices, their columns and gate stubs, the tracks, the spines, the implants and the rings.
 
+For a block with many rows, `mos_bands.plan_bands` (in `akims.placement.mos_bands`) places rows side by side in bands, can leave a hole in the top bands for a block that you place there (the OTAs put their CMFB capacitors in it), packs tracks and spines that do not meet into shared heights and columns, and runs spines on `met1` beside the bands or on `met3` over them. `mos_bands.draw_bands` adds the devices in their netlist order. The primitives keep `mos_rows`.
+
 ## OTAs
 
 `ota_fc` and `ota_hold` are fully differential folded cascodes with a PMOS input pair (its well on VDD), NMOS folding sinks, PMOS current sources, a wide-swing cascode bias from the 10 uA IBIAS input, and a switched-capacitor CMFB on the sinks. The CMFB has one averaging MIM capacitor from each output to CMC, which is the gate of both sinks, and one refresh capacitor per side. While P1 is high, each refresh capacitor is charged between VCM and the sinks' bias level, the gate of the IBIAS diode. While P2 is high, it is placed beside the averaging capacitor, so CMC settles at that level plus the output common-mode error. The tail takes its gate from the VBP diode on VDD, so a ripple on VDD moves neither CMC nor the output common mode. The CMFB switches are sized from the switch on-resistance tables at the levels they pass, a charge-return nfet on CMC takes back the charge that the control switch leaves there, and one inverter for each phase drives the pfet gates. P1 and P2 must not overlap.
@@ -121,7 +123,7 @@ make sizing    # sizes both OTAs, writes their designs and prints one row per co
 
 The sizing script refuses a design in which any transistor has less than 50 mV between VDS and VDSAT at any corner with the outputs at 0.5 V and 1.3 V, and it names the device and the corner. It sets VCMI from the corner or crossing that leaves the tail least room, which is ss at -40 °C and 1.62 V, and refuses a design whose tail or input pair has less than 50 mV there. It sizes the sinks at tt until they need CMC at the sinks' bias level, because the switched-capacitor CMFB settles with CMC less that level equal to the output common-mode error. It sizes the CMFB switches so that each path of two switches and the refresh capacitor has a time constant of at most a fifth of the 48 ns phase at every corner and crossing. `doc/ota.rst` gives the decisions, the sizes and the figures. The `ota` bench (`benches/ota.sp`) measures the open-loop gain of `ota_fc` with its CMFB capacitors in place, with the outputs at 0.9 V (`gain_db`) and at the swing ends (`gain_swing_db`), the unity-gain frequency into 0.35 pF per output (`gbw_mhz`), and the output common-mode error at DC (`cm_error_mv`). `signoff` judges the `ota_gain` row on the extracted `ota_fc`. The bench also prints the supply current (`supply_ua`) and the capacitance balance of the layout, `input_balance_ff` (INP less INN) and `output_balance_ff` (OUTP less OUTN), each from the current that 1 V at 1 MHz drives into the node. `benches/ota_hold.sp` prints the same figures for `ota_hold` with 1 pF per output, and no row uses them. `make test` prints both benches on the schematic and on the extracted netlists after `signoff run`.
 
-The layout is drawn from the same description as the schematic, as rows of units placed by `akims.placement.mos_rows`. From the bottom, the NMOS rows hold the folding sinks with the NMOS bias devices, the NMOS cascodes with the VBNC diode, and the CMFB switch nfets. The PMOS rows, in one n-well inside an n-tap ring, hold the switch pfets, the input pair as `A B` over `B A` on a common source, the tail with the VBP diode and the VBNC source, the PMOS sources with the VBPC diode, and the PMOS cascodes. Every matched row has a one-finger dummy at each end, and the P half of every matched row is placed on the left, mirrored by the N half on the right. The P nets (OUTP, FOLDP, SRCP, INP and the P-side CMFB nets) have their spines on the left, and the N nets sit at the same distances on the right. The CMFB capacitors sit above the rows in a common-centroid array (`CCP CSN` over `CSP CCN`) with its own p-tap ring, and their straps are jumpered to the spines. Tap bars run between neighbouring rows of one kind, tied to their ring in li1, because a tall block would otherwise leave diffusion more than 15 um from a tap (LU.2 and LU.3). A p-tap ring tied to VSS closes around the whole OTA, and the cell records the role `ota`, so the guard-ring rule checks it. `doc/ota.rst` shows both layouts.
+The layout is drawn from the same description as the schematic. `akims/blocks/ota.py` cuts the rows of units into segments and places them side by side in bands with `akims.placement.mos_bands`, which adds the devices in their netlist order, so the floor plan never changes the schematic netlist. From the bottom, three PMOS bands in one n-well inside an n-tap ring hold the input pair's lower row (`MINP1 MINN1`) between the VBP diode, the VBNC source and the PMOS sources (with the VBPC diode at the right end), the pair's upper row (`MINN2 MINP2`) between the PMOS cascodes, and the tail between the halves of the CMFB switch pfets. Above them run the sinks, and then, on both sides of a hole in which the CMFB capacitors sit in their common-centroid array (`CCP CSN` over `CSP CCN`, with its own p-tap ring), the NMOS cascodes, the CMFB switch nfets and the NMOS bias devices. Every matched row has a one-finger dummy at each end, and the P half of every matched pair is on the left, mirrored by the N half on the right. Each band has met2 tracks below and above its devices, and tracks whose spans do not meet share a height. Every spine runs on met3 over the bands: TAIL on the axis with INN left of it and INP right, both running down to the bottom edge (labels at x = -0.8 um and 0.8 um, y = -2.71 um in `ota_fc`) for the stage's capacitors below the OTA; CMC, the outputs, the CMFB nets, the fold nodes, the PMOS sources and the bias nets from the edges of the hole outward, the P nets (with INN, whose device drains into FOLDP) on the left; and the clocks and VCM over the outer ends of the bands on both sides, clear of the sinks. CMC's strap in the CMFB array runs beside a VSS shield strap instead of CSPT's, and the extracted coupling from CMC to P1, P2, P1B, P2B, CSPT and CSNT together fell from 12.5 fF to 1.65 fF in `ota_fc`. Tap bars run between neighbouring bands of one kind, tied to their ring in li1, because a tall block would otherwise leave diffusion more than 15 um from a tap (LU.2 and LU.3); beside the hole they stop short of it. A p-tap ring tied to VSS closes around the whole OTA, and the cell records the role `ota`, so the guard-ring rule checks it. `ota_fc` is 57.00 um x 74.21 um (4,230 um², from 9,111 um²) and `ota_hold` 167.90 um x 85.27 um (14,317 um², from 24,614 um²). `doc/ota.rst` shows both layouts and lists every port's place.
 
 ## The 2-C stage
 
@@ -162,7 +164,7 @@ Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, ad
 | `akims/tech.py` | SKY130 layers, grid and the rules drawn to, named as in the kit's rule decks |
 | `akims/layout/` | MIM unit, MOS device, tap rings, via arrays and the GDS writer, which picks the drawer by device kind |
 | `akims/tiler.py` | MIM and MOS patterns and their checks |
-| `akims/placement/` | the placers: MIM units and their straps (`straps.py`), MOS rows and their tracks (`mos_rows.py`) |
+| `akims/placement/` | the placers: MIM units and their straps (`straps.py`), MOS rows and their tracks (`mos_rows.py`), and MOS rows side by side in bands (`mos_bands.py`) |
 | `akims/primitives/` | the capacitor arrays (`cap_array.py`), the transmission gate, driverless switch, mirror and differential pair (`mos_cells.py`), and the logic gates (`gates.py`) |
 | `akims/blocks/` | the OTAs (`ota.py`) and their generated designs (`designs/`), and the 2-C stage (`stage.py`) |
 | `akims/sizing/` | gm/Id tables (`gmid.py`, generated tables in `tables/`), the OTA sizing script (`ota.py`) and the switch on-resistance tables (`switch.py`, generated tables in `tables/switch/`) |
