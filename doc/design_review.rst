@@ -336,8 +336,11 @@ at the end of a ``make test`` run, which prints that list.
        ``cm_error_sample_mv``, which read -1.9 mV to 8.6 mV and 2.1 mV to
        19.4 mV at the five corners on the schematic (stage report,
        2026-12-21), with the CMFB on the sinks and the sinks trimmed to
-       centre its offset at tt. The extracted figures and the shield of CMC
-       come with the stage layout. Open as ``dac:spec:cmfb_startup``.
+       centre its offset at tt. The extracted figures come with the stage
+       layout. Open as ``dac:spec:cmfb_startup``. The banded OTA layout
+       shields CMC: the extracted ``ota_fc`` has 0.005 fF from P1B to CMC,
+       and 1.65 fF from CMC to P1, P2, P1B, P2B, CSPT and CSNT together,
+       against 12.5 fF before (OTA report, 2026-12-21).
    * - 22, hold bench passed a stage 8 on the wrong phase
      - Driven like the settle bench, stage 8 samples with its reset switch
        closed exactly while the hold samples, so the hold copies zero and
@@ -459,7 +462,9 @@ at the end of a ``make test`` run, which prints that list.
        after, and ``ota_hold`` at 24,835 um² and 24,614 um², from ``signoff
        run`` on 2026-12-21. The stage report's area table gives 15,782 um²
        of cells before routing. Open as ``dac:spec:stage_area`` until the
-       stage is drawn.
+       stage is drawn. The banded OTA layout then brought ``ota_fc`` to
+       4,230 um² (57.0 um x 74.2 um) and ``ota_hold`` to 14,317 um², and
+       the stage's cells to 10,901 um² before routing.
    * - R1, INL gated without the circuit's own errors
      - A sample whose behavioural INL is 0.45 LSB at code 65, with the
        extracted pipeline 0.4 LSB further off the model at that code,

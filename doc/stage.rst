@@ -393,16 +393,17 @@ Area
 
 The ``stage_area`` row allows 20,000 um² and is judged once the stage is
 drawn. The cells that the stage places have these areas in ``signoff run``
-on this version.
+on this version. ``ota_fc`` is 57.00 um wide and 74.21 um high, with its
+inputs at the middle of its bottom edge (see the OTA report).
 
 ======================== ============
 part                     area (um²)
 ======================== ============
-``ota_fc``               9,111
+``ota_fc``               4,230
 ``cap_array``            1,650
 15 switches              3,217
 13 gates                 1,804
-total before routing     15,782
+total before routing     10,901
 ======================== ============
 
 Most of a small cell's area is its two tap rings. Gates that share one ring
