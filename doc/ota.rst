@@ -273,7 +273,7 @@ You get each OTA's layout from the same description as its schematic.
 ``akims.blocks.ota`` cuts the rows of units into segments (a matched device
 with its dummy, a bias device, one switch) and places them side by side in
 bands with ``akims.placement.mos_bands``, which adds the devices in their
-netlist order, so the floor plan never changes the schematic netlist.
+netlist order, and the schematic netlist does not depend on the floor plan.
 ``floor_plan`` in ``akims/blocks/ota.py`` lists the bands, and the layout
 constants beside it (``INNER``, ``EDGE``, ``MIDDLE``, ``PAIRS``, ``ORDER``
 and ``BRIDGES``) say where each spine runs. The cell's origin is on the axis
@@ -289,10 +289,10 @@ From the bottom, you find these bands.
   cell. The third holds the tail between the two halves of the CMFB switch
   pfets, each half with its inverter outermost.
 - The sinks, MSINKP left and MSINKN right, as one band above the n-well.
-- Beside a hole in which the CMFB capacitors sit: the NMOS cascodes, the CMFB
-  switch nfets with the control switch and its charge-return nfet nearest
-  the hole and the bias switch outermost but one, and the NMOS bias devices
-  (MBN and MBPSINK left, MBPCSINK and MBNC right). The array is the
+- The NMOS cascodes, the CMFB switch nfets and the NMOS bias devices (MBN
+  and MBPSINK left, MBPCSINK and MBNC right), on both sides of a hole in
+  which the CMFB capacitors sit. The control switch and its charge-return
+  nfet are nearest the hole, and the bias switch is outermost but one. The array is the
   common-centroid ``CCP CSN`` over ``CSP CCN`` with its ring of dummies and
   its own p-tap ring, which a met1 strap ties to the OTA's ring above it.
 
@@ -311,20 +311,20 @@ pair's lower row their spans cross, so they take neighbouring heights, and in
 the upper row they take them in the other order, so that each input and each
 fold node lies nearest the devices once.
 
-All spines run on met3 over the bands, so none widens the cell, and each net
-of a matched pair runs at the same distance from the axis as its partner.
+All spines run on met3 over the bands, and none widens the cell. Each net of
+a matched pair runs at the same distance from the axis as its partner.
 
-- About the middle: TAIL on the axis, INN left of it and INP right. The
-  input spines run down to the bottom edge, for the stage's capacitors below
-  the OTA.
-- From the edges of the hole outward: CMC nearest the capacitors, then
-  OUTP and OUTN, CSPB and CSNB, CSPT and CSNT, FOLDP and FOLDN, SRCP and SRCN,
-  VBP (left) and VBPC (right), and VBNC and IBIAS on both sides. Spines whose
-  bands do not meet share a column. The CMFB straps leave the array on met4
-  and drop to these spines through via3.
-- Over the outer ends of the bands: VCM, P1, P2, P1B and P2B on both sides,
-  because both halves of the switch rows use them. They stay outside the
-  sinks, so no clock spine crosses CMC's gate track.
+- TAIL runs on the axis, with INN left of it and INP right. The input
+  spines run down to the bottom edge, for the stage's capacitors below the
+  OTA.
+- CMC runs nearest the capacitors at the edges of the hole, and outward from
+  it run OUTP and OUTN, CSPB and CSNB, CSPT and CSNT, FOLDP and FOLDN, SRCP
+  and SRCN, VBP (left) and VBPC (right), and VBNC and IBIAS on both sides.
+  Spines whose bands do not meet share a column. The CMFB straps leave the
+  array on met4 and drop to these spines through via3.
+- VCM, P1, P2, P1B and P2B run over the outer ends of the bands on both
+  sides, because both halves of the switch rows use them. They stay outside
+  the sinks, and no clock spine crosses CMC's gate track.
 
 IBIAS and VBNC, which both halves of a holed band use and no band without a
 hole carries, join their two spines through met2 bridges in the gap between
@@ -341,7 +341,7 @@ around the whole OTA.
 Ports
 ~~~~~
 
-The labels of ``ota_fc`` sit at these places, in um in the cell's own frame.
+The labels of ``ota_fc`` sit at these places, in um in the cell's frame.
 The cell spans x from -28.5 to 28.5 and y from -3.035 to 71.175.
 
 ======== ======= ================= =============================================
@@ -360,7 +360,7 @@ VDD      met1    (-26.52, 14.87)   left side of the n-tap ring
 VSS      met1    (-28.13, 34.07)   left side of the p-tap ring
 ======== ======= ================= =============================================
 
-INN and INP are 1.6 um apart, with TAIL between them; the stage joins its P
+INN and INP are 1.6 um apart, with TAIL between them. The stage joins its P
 summing node TOPP to INN and TOPN to INP from below. OUTP, the CMFB nets and
 the P-side nets are on the left, where the stage's P-side feedback switches
 are.
@@ -370,7 +370,7 @@ Shielding CMC
 
 CMC is the gate of both sinks, so a clock edge coupled onto it moves the
 output common mode. The layout keeps CMC's wiring away from the clocks and
-from the refresh capacitors' top plates (CSPT, CSNT):
+from the refresh capacitors' top plates (CSPT, CSNT) in four ways.
 
 - In the CMFB array, CMC's strap runs with a VSS shield strap between it and
   CSPT's, tied to the array's ring at both ends, and CSNT's strap runs above
@@ -381,7 +381,7 @@ from the refresh capacitors' top plates (CSPT, CSNT):
 - The clock spines run outside the sinks, and the bias switch sits away
   from the control switch.
 
-You measure the coupling from the extracted netlist: run ``signoff extract
+You measure the coupling from the extracted netlist. Run ``signoff extract
 signoff/dac.toml ota_fc ota_hold``, which writes
 ``build/extracted/CELL.spice``, and sum the capacitors between CMC and each
 net. On 2026-12-21 it gave these figures, in fF, for the layout before this
@@ -738,7 +738,7 @@ schematic.
 
 The banded layout is better balanced than the old one. On ``ota_fc`` the
 inputs read 0.08 fF (-0.48 fF before) and the outputs 1.34 fF to 1.62 fF
-(4.59 fF to 5.79 fF before); on ``ota_hold`` the inputs read 0.06 fF to
+(4.59 fF to 5.79 fF before). On ``ota_hold`` the inputs read 0.06 fF to
 0.07 fF (-0.73 fF to -0.74 fF before) and the outputs 1.02 fF to 1.68 fF
 (6.92 fF to 13.21 fF before). The old outputs were unbalanced by the OUTP
 track beside the P1B track in both switch rows. Each input and each fold

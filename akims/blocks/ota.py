@@ -76,13 +76,9 @@ INVERTERS = {"MINV1": ("P1", "P1B"), "MINV2": ("P2", "P2B")}
 SWITCH_LENGTH = 0.15
 MIN_WIDTH = 0.42
 
-# Spines, all on met3 over the bands, so that none widens the cell. From the edges of the hole
-# outward run the CMFB nets (CMC nearest the capacitors), the outputs, the fold nodes, the PMOS
-# sources and the bias nets, each net of a matched pair on its own half: INN's pair device drains
-# into FOLDP, so the P nets are on the left. The clocks and VCM, which both halves of the switch
-# rows use, run over the outer ends of the bands on both sides, clear of the sinks and of CMC.
-# About the middle run the tail and the inputs, INN left of INP, down to the bottom edge for the
-# stage's capacitors below the OTA.
+# Spines, on met3 over the bands
+# INN's pair device drains into FOLDP, so the P nets run left of the hole. The clocks and VCM run over
+# the outer ends of the bands on both sides, to keep them off the sinks and CMC.
 SHARED = ["VCM", "P1", "P2", "P1B", "P2B"]
 INNER = {"left": ["CMC", "OUTP", "CSPB", "CSPT", "FOLDP", "SRCP", "VBP", "VBNC", "IBIAS"],
          "right": ["CMC", "OUTN", "CSNB", "CSNT", "FOLDN", "SRCN", "VBPC", "VBNC", "IBIAS"]}

@@ -1,11 +1,4 @@
-# MOS rows side by side in bands, with packed tracks and spines and a hole for a block placed by the caller, in nm
-#
-# The row placer of mos_rows stacks one row above the other, each with its own tracks and with one spine
-# column for each net. This placer puts several rows (here called segments) side by side in one band, packs
-# the tracks of a band so that tracks whose spans do not meet share a height, packs the spines so that
-# spines whose heights do not meet share a column, and can leave a hole in the middle of the top bands for
-# a block that the caller places there, with spines of its own at the hole's edges. It is used only by the
-# cells that ask for it (the OTAs), and mos_rows keeps its own behaviour.
+# Banded MOS placement and routing, in nm
 
 from dataclasses import dataclass, field
 
@@ -381,7 +374,7 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None,
                                  or side == "right" and min(edges) < max(inners) + rules.inner_pitch):
             raise PatternError(f"the edge spines on the {side} run into the inner spines; the bands are too narrow")
 
-    # Set the ends of every track; a ring's middle is beyond every spine until the rings are placed
+    # Set the ends of every track, with the rings beyond every spine until they are placed
     far = 10 ** 9
 
     def ends(ring_x):
@@ -646,7 +639,7 @@ def draw_bands(cell, plan, supplies):
     del units
 
     # Run the tap bars to their rings, tied to them in li1
-    # The tap stops short of the ring, so that the ring keeps one hole around every device.
+    # The tap stops short of the ring, which must keep one hole around every device for the guard-ring rule.
     rings = {"ptap": plan.ptap, "ntap": plan.ntap}
     for kind, x0, x1, low in plan.bars:
         outer = rings[kind]
