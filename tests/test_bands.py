@@ -180,3 +180,52 @@ def test_shielded_array_keeps_its_netlist():
     ties = [shape for shape in shielded.shapes if shape.layer == "via1" and shape.net == "VSS"]
     print(f"the shield adds {len(shielded.shapes) - len(plain.shapes)} shapes and ties to the ring with "
           f"{len(ties) - len([s for s in plain.shapes if s.layer == 'via1' and s.net == 'VSS'])} via1")
+
+
+def gate_pair(name, left_gate, right_gate):
+    """Two PMOS units side by side, the left one gated by left_gate."""
+    return [MosUnit(f"{name}A", PFET, 1.0, 0.5, 2, {"d": f"{name}D", "g": left_gate, "s": "VDD", "b": "VDD"}),
+            MosUnit(f"{name}B", PFET, 1.0, 0.5, 2, {"d": f"{name}D", "g": right_gate, "s": "VDD", "b": "VDD"})]
+
+
+@pytest.mark.parametrize("crossing_first", [True, False])
+def test_matched_tracks_that_cross_balance_in_either_band_order(crossing_first):
+    # GP's spine is left of the middle and GN's right, so GP crosses GN where GN's gate is on the left
+    crossed, straight = gate_pair("MX", "GN", "GP"), gate_pair("MY", "GP", "GN")
+    rows = [crossed, straight] if crossing_first else [straight, crossed]
+    plan = mos_bands.plan_bands(rows, [[0], [1]], {"VDD": "ntap"}, {}, middle=[("GP", "GN")], pairs=[("GP", "GN")])
+    slots = {(track.band, track.net): track.slot for track in plan.tracks if track.side == "above"}
+    order = [slots[(band, "GP")] - slots[(band, "GN")] for band in (0, 1)]
+    print(f"crossing band first: {crossing_first}, GP less GN in heights per band: {order}")
+    assert sorted(order) == [-1, 1], "each net must lie nearer the devices in one band"
+    spines = {spine.net: spine for spine in plan.spines}
+    assert (spines["GP"].y0, spines["GP"].y1) == (spines["GN"].y0, spines["GN"].y1)
+
+
+@pytest.mark.parametrize("near_first", [True, False])
+def test_join_takes_the_track_nearest_the_middle_in_either_order(near_first):
+    near = [MosUnit("MN", PFET, 1.0, 0.5, 2, {"d": "DN", "g": "J", "s": "VDD", "b": "VDD"})]
+    far = [MosUnit("MF", PFET, 1.0, 0.5, 2, {"d": "DF", "g": "K", "s": "VDD", "b": "VDD"}),
+           MosUnit("MG", PFET, 1.0, 0.5, 2, {"d": "DF", "g": "J", "s": "VDD", "b": "VDD"})]
+    rows = [near, far] if near_first else [far, near]
+    plan = mos_bands.plan_bands(rows, [[0], [1]], {"VDD": "ntap"}, {"left": ["J"], "right": ["J", "K"]})
+    joined = [track for track in plan.tracks if track.join]
+    print(f"near band first: {near_first}, joined in band {[track.band + 1 for track in joined]}")
+    assert len(joined) == 1 and joined[0].vias == [x for track in plan.tracks for x in track.vias
+                                                   if track.net == "J" and track.band == (0 if near_first else 1)]
+
+
+def test_garbled_spines_and_bridges_refused():
+    rows = small_rows()
+    supplies = {"VSS": "ptap", "VDD": "ntap"}
+    spines = {"left": ["A", "G"], "right": ["B", "G"]}
+    with pytest.raises(tiler.PatternError, match="must come first"):
+        mos_bands.plan_bands(rows, [[0], [1, mos_bands.HOLE, 2]], supplies, {"left": ["G"], "right": ["G"]},
+                             middle=[("A", "B"), "S"], reserve=(4000, 3000), bridges={"G": "gap"})
+    with pytest.raises(tiler.PatternError, match="which has a hole"):
+        mos_bands.plan_bands(rows, [[0], [1, mos_bands.HOLE, 2]], supplies, spines, reserve=(4000, 3000),
+                             bridges={"G": 1})
+    with pytest.raises(tiler.PatternError, match="no track carries them"):
+        mos_bands.plan_bands(rows, [[0], [1, mos_bands.HOLE, 2]], supplies, spines, reserve=(4000, 3000),
+                             bridges={"G": "gap"}, leaving=["NOWHERE"])
+    print("a middle net after a pair, a bridge in a holed band and a leaving net with no track refused")

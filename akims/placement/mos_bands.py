@@ -410,6 +410,27 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None,
     def fits(span, held):
         return all(span[1] + room <= other[0] or other[1] + room <= span[0] for other in held)
 
+    def mate_of(track, zone):
+        other_part = 1 - track.part if len(parts[track.band]) > 1 else 0
+        return next((other for other in zone if other.net == partner.get(track.net) and other.part == other_part),
+                    None)
+
+    # Split a pair in every zone where its tracks cross, and in one more where they do not if the count is odd
+    split = set()
+    for first, second in pairs or []:
+        crossing, parallel = [], []
+        for number in range(len(bands)):
+            for side in ("below", "above"):
+                zone = [track for track in tracks if track.band == number and track.side == side]
+                lead = next((track for track in zone if track.net == first), None)
+                other = mate_of(lead, zone) if lead else None
+                if other is None:
+                    continue
+                (parallel if fits(reach_of(lead), [reach_of(other)]) else crossing).append((number, side))
+        split.update((first, zone) for zone in crossing)
+        if len(crossing) % 2 and parallel:
+            split.add((first, parallel[0]))
+
     for number in range(len(bands)):
         for side in ("below", "above"):
             taken = []
@@ -421,17 +442,15 @@ def plan_bands(rows, bands, supplies, outer, inner=None, middle=None, edge=None,
             for track in zone:
                 if id(track) in placed:
                     continue
-                mate = next((other for other in zone if other.net == partner.get(track.net)
-                             and other.part == (1 - track.part if len(parts[number]) > 1 else 0)), None)
+                mate = mate_of(track, zone)
                 if mate is None:
                     group = [track]
                 else:
-                    # Matched tracks share a height where they can and the pair is even, else they take
-                    # neighbouring heights, nearer first the net that lay farther until now
+                    # Give split matched tracks neighbouring heights, nearer first the net that lay farther until now
                     lead, other = (track, mate) if (track.net, mate.net) in (pairs or []) else (mate, track)
                     key = (lead.net, other.net)
-                    together = fits(reach_of(lead), [reach_of(other)])
-                    if together and balance.get(key, 0) == 0:
+                    together = (lead.net, (number, side)) not in split
+                    if together:
                         group = [lead, other]
                     else:
                         group = [lead, other] if balance.get(key, 0) <= 0 else [other, lead]
