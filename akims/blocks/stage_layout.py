@@ -13,7 +13,7 @@ CORRIDOR = 2000             # between the array and the switches, for the summin
 SUMMING_OFFSET = 1300       # summing node's column from the array's edge
 PLATE_STEP = 700            # between the two plates' columns beside the array
 SHIELD_INNER = 500          # VSS shield between the summing node and the array
-UNDER_OTA = 5000            # channel between the switch band and the OTA, for the references
+UNDER_OTA = 5600            # channel between the switch band and the OTA, for the references
 TRACK = 400                 # met4 width in the channel over the gates
 PITCH = 700
 JOG = 8000                  # how far a short met2 track may run out to a free column
@@ -146,7 +146,11 @@ class Router:
         drops.sort(key=lambda item: (len(self.accesses(item[0], item[1])), item[2], item[0], item[1]))
         self.columns = {}
         for name, port, net in drops:
-            self.columns.setdefault(net, []).append(self.drop(name, port, net, self.tracks[net]))
+            if name == "OTA" and net in RIGHT_PINS:
+                x = self.drop_around(name, port, net, self.tracks[net], -1 if net == "OUTP" else 1)
+            else:
+                x = self.drop(name, port, net, self.tracks[net])
+            self.columns.setdefault(net, []).append(x)
         for net in self.tracks:
             self.join_channel(net)
         self.join_top()
@@ -154,6 +158,10 @@ class Router:
     # Access to a port: a point on its own met2, landed with a via up to met3
     def accesses(self, name, port):
         part = self.parts[name]
+        layer, label = part.label(port)
+        if layer == "met3":
+            # Join a port labelled on met3 at its label
+            return [(snap((label[0] + label[2]) // 2), snap((label[1] + label[3]) // 2), label + ("met3",))]
         boxes = [(box, "met2") for box in part.metal(port, "met2")]
         if not boxes:
             # Land on the top side of a supply ring, which no track crosses
@@ -176,6 +184,9 @@ class Router:
 
     def land(self, x, y, box, net):
         """Drop from met3 to a met2 track at (x, y), widening the track under the cut, or to a met1 ring."""
+        if box[4:] == ("met3",):
+            self.wiring.add("met3", (x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2), net)
+            return
         if len(box) > 4:
             self.wiring.via("via1", x, y, net, pads=False)
         self.wiring.add("met2", self.strip(x, box), net)
@@ -185,14 +196,14 @@ class Router:
     @staticmethod
     def strip(x, box):
         """Return the met2 under a cut at x: a pad, or the track run out to the cut."""
-        if len(box) > 4 or box[0] <= x - PAD // 2 and x + PAD // 2 <= box[2]:
+        if len(box) > 4:
             return (x - PAD // 2, box[1], x + PAD // 2, box[3])
-        if x < box[0]:
-            return (x - PAD // 2, box[1], box[0] + PAD // 2, box[3])
-        return (box[2] - PAD // 2, box[1], x + PAD // 2, box[3])
+        return (min(x - PAD // 2, box[2] - PAD // 2), box[1], max(x + PAD // 2, box[0] + PAD // 2), box[3])
 
     def column_free(self, x, y0, y1, net, box):
         low, high = min(y0, y1), max(y0, y1)
+        if box[4:] == ("met3",):
+            return self.wiring.free("met3", (x - PAD // 2, low - PAD // 2, x + PAD // 2, high + PAD // 2), net)
         return (self.wiring.free("met3", (x - PAD // 2, low - PAD // 2 - PITCH // 2, x + PAD // 2,
                                           high + PAD // 2 + PITCH // 2), net)
                 and self.wiring.free("met2", self.strip(x, box), net))
@@ -205,7 +216,41 @@ class Router:
                 low, high = sorted((y, y_to))
                 self.wiring.add("met3", (x - TRACK // 2, low - TRACK // 2, x + TRACK // 2, high + TRACK // 2), net)
                 return x
+
+        # Step aside in met4 at the port's height where no column runs straight
+        for x, y, box in self.accesses(name, port):
+            if not self.column_free(x, y, y, net, box):
+                continue
+            for offset in range(PITCH, JOG + 1, 100):
+                for side in (-1, 1):
+                    aside = x + side * offset
+                    span = (min(x, aside) - PAD // 2, y - TRACK // 2, max(x, aside) + PAD // 2, y + TRACK // 2)
+                    low, high = sorted((y, y_to))
+                    column = (aside - TRACK // 2, low - TRACK // 2, aside + TRACK // 2, high + TRACK // 2)
+                    if self.wiring.free("met4", span, net) and self.wiring.free("met3", column, net):
+                        self.land(x, y, box, net)
+                        self.wiring.via("via3", x, y, net)
+                        self.wiring.add("met4", span, net)
+                        self.wiring.via("via3", aside, y, net)
+                        self.wiring.add("met3", column, net)
+                        return aside
         raise PatternError(f"no free column from {name}.{port} ({net}) to y = {y_to}")
+
+    def drop_around(self, name, port, net, y_to, side):
+        """Run from a port down to the detour track, out past the array on one side, and down to y_to."""
+        y = self.detour
+        first = self.drop(name, port, net, y)
+        start = self.parts["CAP"].outline()[0 if side < 0 else 2] + side * (CORRIDOR + PITCH)
+        for x in range(snap(start), snap(start) + side * 30000, side * 100):
+            column = (x - TRACK // 2, min(y, y_to) - TRACK // 2, x + TRACK // 2, max(y, y_to) + TRACK // 2)
+            span = (min(first, x) - PAD // 2, y - TRACK // 2, max(first, x) + PAD // 2, y + TRACK // 2)
+            if self.wiring.free("met3", column, net) and self.wiring.free("met4", span, net):
+                self.wiring.via("via3", first, y, net)
+                self.wiring.add("met4", span, net)
+                self.wiring.via("via3", x, y, net)
+                self.wiring.add("met3", column, net)
+                return x
+        raise PatternError(f"no way around the array from {name}.{port} ({net})")
 
     def reach(self, name, port, net, x_to):
         """Land on a port at the first free access point and run met4 across to the column at x_to."""
@@ -240,6 +285,7 @@ class Router:
         base = self.parts["OTA"].outline()[1] - UNDER_OTA + PITCH
         self.summing = {"TOPP": base, "TOPN": base}
         self.tracks = {net: base + (index + 1) * PITCH for index, net in enumerate(REFERENCES)}
+        self.detour = base + (len(REFERENCES) + 1) * PITCH
 
         # Stack the signals and the rails at the top of the channel, clocks and codes below
         # Each output leaves on the track by which the next stage's input enters, so OUTP and INN
