@@ -385,8 +385,18 @@ at the end of a ``make test`` run, which prints that list.
      - not graded
      - The ring around an OTA or array region may hold no device of
        another cell, with a stage case whose array ring is removed.
-     - The second half of build step 5, the stage layout. Open as
-       ``unbuilt:cell:dac_stage``.
+     - ``akims.checks.guard_ring`` counts a ring for an OTA or array
+       region only if its hole holds every device of that placement and no
+       device placed outside it, and says which other cells' devices a
+       rejected ring holds. ``tests/test_stage_rings.py`` builds the drawn
+       ``dac_stage`` three times: as built it passes, with the array's own
+       ring removed the array fails, and with the OTA's own ring removed
+       the OTA fails, although the stage's outer ring encloses both.
+       ``tests/test_guard_ring.py`` holds the smaller cases (a region and a
+       switch in one outer ring, a foreign device just inside and just
+       outside the region's ring, devices in a sub-cell of the region). On
+       a copy patched with either guard-ring fault, ``make check-rings``
+       also fails ``dac_stage`` (run of 2026-12-21).
    * - 26, pipeline CI budget rested on a rougher pipeline
      - In the review's run, eight stages around the committed ``ota_fc``
        took 36 s of CPU per period at a 0.1 ns step and reltol 1e-5, so the

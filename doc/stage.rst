@@ -148,6 +148,59 @@ feedback switches, so the charge those switches release never reaches the
 next stage's sample. The code and the input change at 75 ns, while the stage
 redistributes.
 
+Layout
+------
+
+.. image:: dac_stage.png
+   :width: 600
+
+The layout is drawn from the same description as the schematic
+(``akims/blocks/stage.py``), with the floorplan and the wiring in
+``akims/blocks/stage_layout.py``. Every part is an instance: the array and
+the OTA on the vertical axis, the switches of the P half on the left and
+those of the N half on the right as their mirror image, and the gates with
+the reset switch in one row along the bottom. Neighbouring cells share the
+edges of their p-tap rings, and a closed p-tap ring tied to VSS encloses the
+stage. The cells keep their own wiring in ``met1`` and ``met2``, and the
+stage is wired above them in ``met3`` (vertical) and ``met4`` (horizontal)
+by ``akims.placement.instances``, which refuses any wire that comes within a
+layer's spacing of another net or within 1.34 um of a MIM plate.
+
+============================ =====================================================
+place                        contents
+============================ =====================================================
+bottom row                   the thirteen gates and SRESET, under a channel of
+                             ``met4`` tracks: VSS, VDD, INP, INN, OUTP, OUTN and
+                             the clock, code and select lines
+middle band                  ``cap_array`` on the axis, with the switches in three
+                             rows on each side (SINP and SFB1P, SREFNP, SREFPP and
+                             SFB2P, STOPP and SCMP, counted outward from the array)
+channel under the OTA        TOPP and TOPN, then VCMI, VREFN, VCM and VREFP, and a
+                             detour track that takes OUTP and OUTN past the array
+top                          ``ota_fc`` on the axis, its inputs at the middle of
+                             its bottom edge
+============================ =====================================================
+
+You place stages side by side to build a pipeline row. The references, VDD
+and VSS run from edge to edge at fixed heights, and each output leaves at
+the right edge on the track by which the next stage's input enters at its
+left edge (OUTP on INP's track, OUTN on INN's), so the row needs no wiring
+between stages. The clock and code pins (PS, PSD, PRD, UP, DN) enter at the
+bottom edge, and IBIAS leaves the OTA at the top edge.
+
+Each summing node runs from its strap end at the side of the array up a
+corridor between the array and its switches, with a VSS shield on ``met3``
+on each side of it, and along the lowest track under the OTA to the OTA's
+input. The wiring keeps every summing node at least 1 um from every clock,
+code and select line, from both outputs, from the other half's plates and
+from the inputs, on every routing layer, and ``tests/test_stage_layout.py``
+checks the clock distance again on the flattened layout (1.8 um at the
+nearest in this version). The bottom plates reach their switches on
+``met4`` buses at the boundary between the lower two switch rows.
+
+You rebuild the picture with ``python3 doc/render_layout.py
+build/gds/dac_stage.gds doc/dac_stage.png --width 600``.
+
 Benches
 -------
 

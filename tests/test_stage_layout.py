@@ -1,9 +1,14 @@
 # Floorplan and wiring of the 2-C stage
 
+import klayout.db as db
 import pytest
 
+from akims import tech
 from akims.blocks import stage, stage_layout
+from akims.circuit import Cell
+from akims.layout.writer import write_gds
 from akims.placement.instances import Placed, gap
+from akims.tiler import PatternError
 
 CLOCKS_AND_CODES = {"PS", "PSD", "PRD", "PSDB", "PRDB", "SPOS", "SPOSB", "SNEG", "SNEGB", "SZERO", "SZEROB",
                     "UP", "DN", "UPB", "DNB", "DPOS", "DNEG", "DZERO"}
@@ -73,3 +78,25 @@ def test_summing_nodes_keep_off_clocks_and_codes(built):
     nearest = min(gap(a, b) for a in summing for b in clocks)
     print(f"{len(summing)} summing-node shapes, {len(clocks)} clock and code shapes, nearest {nearest} nm apart")
     assert nearest >= KEEP_OFF
+
+
+def test_area_breakdown_adds_up_to_the_ring(built, tmp_path):
+    parts = stage_layout.area_breakdown(built)
+    print(", ".join(f"{name} {value:.1f} um2" for name, value in parts.items()))
+    assert sum(value for name, value in parts.items() if name != "total") == pytest.approx(parts["total"])
+
+    # Measure the outer ring again from the written layout
+    path = tmp_path / "dac_stage.gds"
+    write_gds(built, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    taps = db.Region(layout.top_cell().shapes(layout.layer(*tech.LAYERS["tap"])))
+    box = taps.bbox()
+    measured = box.width() * box.height() * layout.dbu ** 2
+    print(f"outer tap ring from the GDS: {measured:.1f} um2")
+    assert measured == pytest.approx(parts["total"], rel=1e-6)
+
+
+def test_area_of_a_cell_without_ring_is_refused():
+    with pytest.raises(PatternError, match="no outer ring"):
+        stage_layout.area_breakdown(Cell("bare", ["A"]))
