@@ -9,11 +9,10 @@ are switched to the output of their half, so the stage gives
 
     V(i) = (V(i-1) + D Vref) / 2
 
-with Vref = V(VREFP) - V(VREFN) = 0.8 V. The stage is a schematic in this
-version. Its layout is not drawn yet, so ``signoff`` judges its rows on the
-schematic only and keeps the layout items open in ``signoff/pending``.
-This guide tells you how the stage works, how you run its benches and what
-you read from them.
+with Vref = V(VREFP) - V(VREFN) = 0.8 V. The stage is drawn, passes DRC
+and LVS in ``signoff``, and ``signoff`` judges its rows on the extracted
+netlist. This guide tells you how the stage works, how it is laid out, how
+you run its benches and what you read from them.
 
 Circuit
 -------
@@ -341,29 +340,65 @@ fs          228.542     228.542     0.000          73.137      73.137      0.000
 Results
 -------
 
-The figures are from ``signoff sim signoff/dac_crossings.toml BENCH
---schematic`` for ``settle``, ``startup`` and ``loopgain``, run on
-2026-12-21 on the design of this version. ``signoff run signoff/dac.toml``
-on the same design gave the same row figures at the five corners.
+The table gives each bench's figures per corner on the schematic and on the
+extracted layout. The schematic figures are from ``signoff sim
+signoff/dac.toml BENCH --schematic``, and the extracted ones from
+``signoff sim signoff/dac.toml BENCH`` for ``settle``, ``startup``,
+``loopgain`` and ``balance``, all run on 2026-12-21 on the design of this
+version. ``signoff run signoff/dac.toml`` on the same design judged the
+rows on the extracted figures.
 
-=========== ============= ============= ============ ============== ============ ============ ================ ========== =========== ===========
-corner      ``error_lsb`` worst period  worst output ``supply_ua``  ``settle_``  ``cm_``      ``cm_error_``    ``loop_``  ``unity_`` phase
-                                        (V)                         ``cycles``   ``error_mv`` ``sample_mv``    ``db``     ``mhz``     margin (deg)
-=========== ============= ============= ============ ============== ============ ============ ================ ========== =========== ===========
-tt          0.050         5             -0.8         107.0          7            2.5          8.8              68.9       103.9       73.8
-ss_hot      0.051         5             -0.8         108.1          6            1.5          6.5              68.9       86.8        75.6
-ff_cold     0.063         14            0.8          104.6          8            3.5          11.7             68.3       130.3       70.8
-sf          0.055         5             -0.8         108.8          9            8.6          19.4             68.7       108.3       73.5
-fs          0.048         14            0.8          105.1          6            -1.9         2.1              69.1       100.4       74.1
-=========== ============= ============= ============ ============== ============ ============ ================ ========== =========== ===========
+=========== ============= ============= ============= ============= ============= ============= ============= =============
+corner      ``error_lsb``               ``supply_ua``               ``settle_cycles``           ``cm_error_mv``
+----------- --------------------------- --------------------------- --------------------------- ---------------------------
+\           schematic     extracted     schematic     extracted     schematic     extracted     schematic     extracted
+=========== ============= ============= ============= ============= ============= ============= ============= =============
+tt          0.050         0.087         107.0         113.4         7             6             2.5           -0.6
+ss_hot      0.051         0.093         108.1         113.6         6             5             1.5           -1.5
+ff_cold     0.063         0.113         104.6         112.3         8             7             3.5           0.0
+sf          0.055         0.096         108.8         115.2         9             7             8.6           2.5
+fs          0.048         0.092         105.1         111.7         6             6             -1.9          -3.1
+=========== ============= ============= ============= ============= ============= ============= ============= =============
 
-The ``stage_settle`` row (at most 0.5 LSB at tt, ``ff_cold``, sf and fs),
-the ``stage_current`` row (at most 300 uA at every corner) and the
-``cmfb_startup`` row (at most 20 cycles at every corner) are met on the
-schematic, and so are the stretch rows ``settle_slow`` (0.051 LSB at
-``ss_hot``) and ``phase_margin`` (at least 60 degrees). The least start-up
-margin is at sf, where the common mode settles 8.6 mV above VCM, inside the
-10 mV band.
+=========== ============= ============= ============= ============= ============= ============= ============= =============
+corner      ``cm_error_sample_mv``      ``loop_db``                 ``unity_mhz``               phase margin (deg)
+----------- --------------------------- --------------------------- --------------------------- ---------------------------
+\           schematic     extracted     schematic     extracted     schematic     extracted     schematic     extracted
+=========== ============= ============= ============= ============= ============= ============= ============= =============
+tt          8.8           -6.1          68.9          68.2          103.9         61.7          73.8          77.1
+ss_hot      6.5           -7.5          68.9          68.2          86.8          52.4          75.6          77.9
+ff_cold     11.7          -4.2          68.3          67.6          130.3         75.9          70.8          75.8
+sf          19.4          -0.7          68.7          68.2          108.3         64.6          73.5          77.2
+fs          2.1           -9.8          69.1          68.2          100.4         59.6          74.1          77.0
+=========== ============= ============= ============= ============= ============= ============= ============= =============
+
+Every row that ``signoff`` judges on the stage is met on the extracted
+layout at every corner where it is judged: ``stage_settle`` (at most
+0.5 LSB at tt, ``ff_cold``, sf and fs, at most 0.113 LSB), ``stage_current``
+(at most 300 uA, at most 115.2 uA), ``cmfb_startup`` (at most 20 cycles, at
+most 7) and ``stage_area`` (below). So are the stretch rows ``settle_slow``
+(0.093 LSB at ``ss_hot``) and ``phase_margin`` (at least 60 degrees, at
+least 75.8). The settled common mode at the end of redistribution lies
+within 3.1 mV of VCM at every corner after extraction, inside the 5 mV that
+the start-up row's margin asks for. At the end of sampling it lies 0.7 mV
+to 9.8 mV below VCM, and the next stage does not sample in that phase.
+
+The wiring adds about 30 fF to each summing node and about 140 fF to each
+output (``balance`` reads 259 fF on TOPP and 217 fF on OUTP at tt, against
+229 fF and 73 fF on the schematic), which lowers the loop's unity-gain
+frequency by about 40 % and doubles the settling error, still a fifth of
+the row. Most of the output's wiring is its run down to the channel over
+the gates, where the reset switch sits and both outputs leave the stage.
+The extracted error shows a small offset between the halves as well as the
+loop's static error: at tt the output reads -0.79946 V for -0.8 V and
++0.79983 V for +0.8 V.
+
+The summing nodes are balanced within 0.17 fF at every corner (TOPP less
+TOPN). The outputs are not: OUTP carries 13.2 fF to 13.6 fF more than OUTN,
+because OUTP crosses the stage to leave at the right edge and OUTN does
+not. The next stage's input carries the opposite difference, because INN
+crosses that stage and INP does not, so an inter-stage node is balanced in
+a pipeline row (see Capacitance balance).
 
 The settled common-mode error at the end of redistribution has two parts.
 The first is the offset of the CMFB, which settles with CMC less the sinks'
@@ -384,8 +419,15 @@ the control switch opens onto CMC when PRD falls. The charge-return nfet of
 least size, the common mode at the end of sampling read 26.9 mV at tt,
 39.5 mV at sf and 33.2 mV at ``ff_cold`` without it, and 9.1 mV, 19.9 mV and
 12.1 mV with it, while the settled figures moved by less than 0.1 mV. The
-next stage does not sample in that phase. Note that extraction adds coupling from the clock
-lines to CMC, so these figures will move once the stage is drawn.
+next stage does not sample in that phase. After extraction the common mode
+at the end of sampling moved below VCM at every corner (-0.7 mV to
+-9.8 mV), while the settled figure stayed within 3.1 mV of VCM. The first
+drawing of the stage, around the earlier ``ota_fc`` with 12.5 fF from CMC
+to its clock and refresh nets, never started: its common mode sat 17 mV to
+24 mV above VCM at the end of redistribution and 35 mV to 47 mV at the end
+of sampling after 31 periods (``signoff sim signoff/dac.toml startup``,
+2026-12-21), which is the failure of design review finding 21. The banded
+``ota_fc`` with CMC shielded (1.65 fF) gave the figures above.
 
 The error of 0.05 LSB at full scale is mostly the static error of the loop.
 The gain error of the stage, (V(+0.8) - V(-0.8)) / 1.6 V - 1, is checked at
@@ -417,7 +459,7 @@ floor, 190 dB to 216 dB, so it is left out of the table.
 
 =========== ========== ========== ============== ============ ============ ========== ========== ============== ============ ============
             before                                                         after
------------ -------------------------------------------------------------- ------------------------------------------------------------
+----------- -------------------------------------------------------------- --------------------------------------------------------------
 corner      +0.8 V     -0.8 V     tone (uV)      CM ripple    CMC ripple   +0.8 V     -0.8 V     tone (uV)      CM ripple    CMC ripple
                                                  (mV)         (mV)                                              (mV)         (mV)
 =========== ========== ========== ============== ============ ============ ========== ========== ============== ============ ============
@@ -512,26 +554,49 @@ ss_cold_low,tt``, 2026-12-21).
 Area
 ----
 
-The ``stage_area`` row allows 20,000 um² and is judged once the stage is
-drawn. The cells that the stage places have these areas in ``signoff run``
-on this version. ``ota_fc`` is 57.00 um wide and 74.21 um high, with its
-inputs at the middle of its bottom edge (see the OTA report).
+The ``stage_area`` row allows 20,000 um². The drawn stage is 127.78 um wide
+and 148.74 um high over its outer ring's implant, 19,006 um², and
+``stage_layout.area_breakdown`` splits the 18,937 um² inside its outer tap
+ring by the outlines of the placed cells. The outlines of neighbouring
+cells overlap by their shared implant, so the cells' share is counted
+slightly high and the rest slightly low.
 
-======================== ============
-part                     area (um²)
-======================== ============
-``ota_fc``               4,230
-``cap_array``            1,650
-15 switches              3,217
-13 gates                 1,804
-total before routing     10,901
-======================== ============
+=========================== ============
+part                        area (um²)
+=========================== ============
+``cap_array``               1,650
+``ota_fc``                  4,230
+15 switches and 13 gates    5,021
+routing, channels and rings 8,036
+total                       18,937
+=========================== ============
 
-Most of a small cell's area is its two tap rings. Gates that share one ring
-would save most of the 1,804 um² of the gates.
+The routing share holds the channel over the gates, the channel under the
+OTA, the corridors of the summing nodes, the outer ring and the empty
+corners on either side of the OTA, which is 57 um wide in a stage 128 um
+wide. The stage's width is set by the row of gates and the reset switch.
+Most of a small cell's area is its two tap rings, so gates that shared one
+ring would save much of the gates' 1,804 um².
 
 Tests
 -----
+
+``tests/test_stage_layout.py`` builds the drawn stage and checks that the
+metal reaching its right edge meets the metal at its left edge track for
+track, with OUTP on INP's track and OUTN on INN's, that every switch of the
+N half sits at the mirror image of its P partner and that the array and the
+OTA are centred on the axis, that the clock and code pins sit on the bottom
+edge, and that no summing-node metal comes within 1 um of a clock, code or
+select line in the flattened layout. It also checks the area breakdown
+against the outer ring measured again from the written GDS.
+``tests/test_instances.py`` checks the wiring rules of the instance placer
+with a wire just inside and just at each spacing, a notch of one net, a
+crowded cut, a wire 1.335 um and 1.34 um from a MIM plate and track sharing
+in both orders of the spans. ``tests/test_stage_rings.py`` runs the guard-ring
+rule on the drawn stage as built and with the array's or the OTA's own ring
+removed (design review finding 25). ``tests/test_build.py`` checks that
+two builds of every cell, the stage included, are byte-identical and that
+every port is labelled on metal.
 
 ``tests/test_stage.py`` compares the stage's netlist with its golden file,
 checks that every pfet enable is made inside the stage, and runs the stage

@@ -46,7 +46,7 @@ The sizing script uses the standard library only. numpy, which the behavioural m
 | `inv`, `nand2`, `nor2` | logic gates at L 0.15 um (inverter 1 um and 2 um, NAND nfets 2 um in series and pfets 2 um, NOR nfets 1 um and pfets 4 um in series) | A, (B,) Y, VDD, VSS |
 | `sw_top`, `sw_in`, `sw_refp`, `sw_refn`, `sw_refm`, `sw_fb`, `sw_reset` | the stage's switches, sized copies of `switch` (see the stage section) | as `switch` |
 | `inv_code`, `nor2_code`, `nand2_code`, `inv_select`, `inv_clock`, `inv_feedback` | the stage's gates, sized copies of `inv`, `nor2` and `nand2` | as the gate |
-| `dac_stage` | the differential 2-C stage, a schematic in this version (see below) | see the stage port table |
+| `dac_stage` | the differential 2-C stage, drawn from `cap_array`, `ota_fc`, fifteen switches and thirteen gates placed as instances (see below) | see the stage port table |
 
 The top plate (`capm`, reached through `via3` from `met4`) is always the summing-node side, and the bottom plate is `met3`. Dummies have both plates tied to VSS, and a p-tap guard ring around each array is tied to VSS. Top-plate straps and their ports are on `met4`, bottom-plate straps and their ports on `met2`, and VSS is labelled on the guard ring's `met1`.
 
