@@ -273,70 +273,102 @@ is the same bench at 10 mV of ripple, for the linearity check below.
 Capacitance balance
 ~~~~~~~~~~~~~~~~~~~
 
-The P and N halves of the layout must give the summing nodes and the
-outputs the same wiring. ``balance`` (``benches/stage_balance.py``) is a
-command that reads the capacitance of TOPP, TOPN, OUTP and OUTN, so you can
-compare the halves. It copies the netlist that ``signoff`` supplies and adds
-one continuation line to the ``.subckt`` line of ``dac_stage``, which brings
-out TOPP, TOPN and CMC as ports. Nothing else in the copy changes. Net names
-are matched without regard to case, so the flat extracted netlist (``topp``,
-``cmc``) is read in the same way as the schematic.
+The P and N halves of the layout must give the summing nodes, the outputs
+and the inputs the same wiring. ``balance`` (``benches/stage_balance.py``)
+is a command that reads the capacitance of TOPP, TOPN, OUTP, OUTN, INP and
+INN, so you can compare the halves. It copies the netlist that ``signoff``
+supplies and adds one continuation line to the ``.subckt`` line of
+``dac_stage``, which brings out TOPP, TOPN and CMC as ports. Nothing else in
+the copy changes. Net names are matched without regard to case, so the flat
+extracted netlist (``topp``, ``cmc``) is read in the same way as the
+schematic.
 
 The deck holds the stage in the sampling phase with code zero (PS and PSD
 high, PRD, UP and DN low). Each top plate then sits at VCMI through its
 switch, the open feedback switches keep C1 and C2 off the outputs, and the
-reset switch joins OUTP to OUTN. An ideal servo sets CMC at DC through
-1e15 H from the IBIAS node, as in the ``ota`` bench, and CMC floats at
-1 MHz. The bench drives TOPP, TOPN, OUTP and OUTN in turn with 1 V at 1 MHz
-through 1 mF, while the other three nodes are held at AC ground through
-their own 1 mF, and takes each capacitance from the imaginary part of the
-current into the driven node.
+reset switch joins OUTP to OUTN. Each input is joined to the bottom plate of
+its C1 through the input switch, so INP and INN read C1, the input switch
+and their wiring. An ideal servo sets CMC at DC through 1e15 H from the
+IBIAS node, as in the ``ota`` bench, and CMC floats at 1 MHz. The bench
+drives each of the six nodes in turn with 1 V at 1 MHz while the other five
+are held at AC ground, and takes each capacitance from the imaginary part of
+the current into the driven node. TOPP, TOPN, OUTP and OUTN are each coupled
+to their own drive through 1 mF. INP and INN are held at 0.9 V by ideal
+sources, which would short a coupling capacitor, so their drive is placed in
+series with the DC source instead.
 
 Note that the kit's transistor models split the channel charge of a
 conducting switch unevenly between its terminals and take the higher one as
 the drain. At Vds = 0, round-off would decide which output gains about
 1.1 fF from the reset switch and which way each top plate moves by about
 0.35 fF. The deck therefore pushes 100 nA through the reset switch and
-through each top-plate switch (0.1 mV to 0.3 mV across them), runs the
-four drives with each sign of the push and averages the two. The bench fails
-when an offset does not follow the sign of its push, when an output is more
-than 50 mV from VCM, when ngspice fails or prints no figure, and when the
-netlist has no ``dac_stage`` or no TOPP, TOPN or CMC in it.
+through each top-plate switch (0.1 mV to 0.3 mV across them), runs the six
+drives with each sign of the push and averages the two. The input switch
+needs no push, because both of its terminals move with the drive. The bench
+fails when an offset does not follow the sign of its push, when an output is
+more than 50 mV from VCM, when a capacitance is not positive, when ngspice
+fails or prints no figure, and when the netlist has no ``dac_stage`` or no
+TOPP, TOPN or CMC in it.
 
-The bench prints six figures in fF.
+Stages abut into a pipeline row with both inputs entering at the left edge
+and both outputs leaving at the right edge, so the mirrored halves are not
+wired alike. OUTP runs across the stage while OUTN does not, and INN runs
+across the stage while INP does not. OUTP of one stage and INP of
+the next are one node, so the imbalance that the row sees is the sum of the
+output balance of one stage and the input balance of the next.
+``pipeline_balance_ff`` gives that sum for stages that are alike. Because
+the crossings lie on OUTP and on INN, ``output_balance_ff`` and
+``input_balance_ff`` take opposite signs, and you should judge the layout by
+``pipeline_balance_ff`` rather than by either of them.
 
-====================== ==========================================
-figure                 description
-====================== ==========================================
-``summing_balance_ff`` capacitance of TOPP less that of TOPN
-``output_balance_ff``  capacitance of OUTP less that of OUTN
-``topp_ff``            capacitance of TOPP
-``topn_ff``            capacitance of TOPN
-``outp_ff``            capacitance of OUTP
-``outn_ff``            capacitance of OUTN
-====================== ==========================================
+The bench prints ten figures in fF.
+
+======================= ==================================================
+figure                  description
+======================= ==================================================
+``summing_balance_ff``  capacitance of TOPP less that of TOPN
+``output_balance_ff``   capacitance of OUTP less that of OUTN
+``input_balance_ff``    capacitance of INP less that of INN
+``pipeline_balance_ff`` ``output_balance_ff`` plus ``input_balance_ff``
+``topp_ff``             capacitance of TOPP
+``topn_ff``             capacitance of TOPN
+``outp_ff``             capacitance of OUTP
+``outn_ff``             capacitance of OUTN
+``inp_ff``              capacitance of INP
+``inn_ff``              capacitance of INN
+======================= ==================================================
 
 You run it with ``signoff sim signoff/dac.toml balance --schematic``, and
-on the extracted netlist without ``--schematic`` once the stage is drawn.
-The figures below come from ``signoff sim signoff/dac.toml balance
---schematic --corner tt,ss_hot,ff_cold`` and the same command with
-``--corner sf,fs``, run on 2026-12-21 on the design of this version. The
-schematic is symmetric, so both balances read 0.000 fF, and the
-capacitances follow the MIM corner (high at ``ss_hot``, low at
-``ff_cold``). The two signs of the push differed by 1.02 fF to 1.16 fF on
-each output and by 0.32 fF to 0.37 fF on each top plate, which is the
-error that the averaging removes.
+on the extracted netlist without ``--schematic``. The figures below come
+from ``signoff sim signoff/dac.toml balance --schematic --corner
+tt,ss_hot,ff_cold`` and the same command with ``--corner sf,fs``, run on
+2026-12-21 on the design of this version. The schematic is symmetric, so
+all four balances read 0.000 fF, and the capacitances follow the MIM corner
+(high at ``ss_hot``, low at ``ff_cold``). The two signs of the push differed
+by 1.02 fF to 1.16 fF on each output, by 0.32 fF to 0.37 fF on each top
+plate and by at most 0.002 fF on each input.
 
 =========== =========== =========== ============== =========== =========== ==============
 corner      ``topp_ff`` ``topn_ff`` ``summing_``   ``outp_ff`` ``outn_ff`` ``output_``
                                     ``balance_ff``                         ``balance_ff``
 =========== =========== =========== ============== =========== =========== ==============
-tt          228.571     228.571     0.000          72.529      72.529      0.000
-ss_hot      258.351     258.351     0.000          76.298      76.297      0.000
+tt          228.571     228.571     0.000          72.530      72.530      0.000
+ss_hot      258.351     258.351     0.000          76.297      76.297      0.000
 ff_cold     201.335     201.335     0.000          68.884      68.884      0.000
 sf          228.604     228.604     0.000          71.632      71.632      0.000
 fs          228.542     228.542     0.000          73.137      73.137      0.000
 =========== =========== =========== ============== =========== =========== ==============
+
+=========== =========== =========== ============== ==============
+corner      ``inp_ff``  ``inn_ff``  ``input_``     ``pipeline_``
+                                    ``balance_ff`` ``balance_ff``
+=========== =========== =========== ============== ==============
+tt          165.499     165.499     0.000          0.000
+ss_hot      183.247     183.247     0.000          0.000
+ff_cold     147.069     147.069     0.000          0.000
+sf          162.268     162.268     0.000          0.000
+fs          167.728     167.728     0.000          0.000
+=========== =========== =========== ============== ==============
 
 Results
 -------

@@ -22,10 +22,11 @@ SUPPLY = 1.8
 EXTRA_FF = 2.0
 PARALLEL = 3
 
-# Each node of the small stage: its own capacitor, 1 fF from TOPP to OUTN, and 10 fF to CMC in series
-# with the 20 fF that CMC sees beside it
+# Each node of the small stage: its own capacitor, 1 fF from TOPP to OUTN, 10 fF to CMC in series
+# with the 20 fF that CMC sees beside it, and the C1 of each input (31 fF on P, 28 fF on N)
 SERIES_FF = 10 * 20 / (10 + 20)
-SMALL_FF = {"topp_ff": 201.0, "topn_ff": 195.0, "outp_ff": 50.0 + SERIES_FF, "outn_ff": 54.0 + SERIES_FF}
+SMALL_FF = {"topp_ff": 232.0, "topn_ff": 223.0, "outp_ff": 50.0 + SERIES_FF, "outn_ff": 54.0 + SERIES_FF,
+            "inp_ff": 31.0, "inn_ff": 28.0}
 KNOWN_TOLERANCE_FF = 0.05
 
 # Node that takes the extra capacitor, the figure it moves and the sign of the move
@@ -34,8 +35,11 @@ SHIFTS = {
     "TOPN": ("summing_balance_ff", -1),
     "OUTP": ("output_balance_ff", 1),
     "OUTN": ("output_balance_ff", -1),
+    "INP": ("input_balance_ff", 1),
+    "INN": ("input_balance_ff", -1),
 }
-BALANCES = ["summing_balance_ff", "output_balance_ff"]
+BALANCES = ["summing_balance_ff", "output_balance_ff", "input_balance_ff"]
+NODES = ("topp", "topn", "outp", "outn", "inp", "inn")
 
 spec = importlib.util.spec_from_file_location("stage_balance", SCRIPT)
 balance = importlib.util.module_from_spec(spec)
@@ -164,29 +168,45 @@ def output_text(**changes):
 def test_figures_read():
     figures, runs = balance.read_balance(output_text())
     print(figures)
-    assert figures["summing_balance_ff"] == pytest.approx(6.0)
+    assert figures["summing_balance_ff"] == pytest.approx(9.0)
     assert figures["output_balance_ff"] == pytest.approx(-4.0)
+    assert figures["input_balance_ff"] == pytest.approx(3.0)
+    assert figures["pipeline_balance_ff"] == pytest.approx(-1.0)
     assert sorted(runs) == sorted(balance.SIGNS)
 
 
-def test_figures_averaged_over_both_signs():
-    figures, _ = balance.read_balance(output_text(outp_ff_pos=60.0, outp_ff_neg=50.0))
-    print(f"outp_ff of 60 and 50 fF reads {figures['outp_ff']}")
-    assert figures["outp_ff"] == pytest.approx(55.0)
+@pytest.mark.parametrize("node", ["outp", "inn"])
+def test_figures_averaged_over_both_signs(node):
+    figures, _ = balance.read_balance(output_text(**{f"{node}_ff_pos": 60.0, f"{node}_ff_neg": 50.0}))
+    print(f"{node}_ff of 60 and 50 fF reads {figures[f'{node}_ff']}")
+    assert figures[f"{node}_ff"] == pytest.approx(55.0)
 
 
 @pytest.mark.parametrize("larger", ["p", "n"])
 def test_balance_sign_in_both_orders(larger):
     high, low = 230.0, 228.0
     values = {"p": high, "n": low} if larger == "p" else {"p": low, "n": high}
-    changes = {f"{node}_ff_{suffix}": values[node[-1]] for node in ("topp", "topn", "outp", "outn")
-               for suffix in balance.SIGNS}
+    changes = {f"{node}_ff_{suffix}": values[node[-1]] for node in NODES for suffix in balance.SIGNS}
     figures, _ = balance.read_balance(output_text(**changes))
     expected = values["p"] - values["n"]
-    print(f"P at {values['p']} fF, N at {values['n']} fF: {figures['summing_balance_ff']}, "
-          f"{figures['output_balance_ff']}")
-    assert figures["summing_balance_ff"] == pytest.approx(expected)
-    assert figures["output_balance_ff"] == pytest.approx(expected)
+    print(f"P at {values['p']} fF, N at {values['n']} fF: "
+          + ", ".join(f"{name} {figures[name]:+g}" for name in balance.BALANCES))
+    for name in BALANCES:
+        assert figures[name] == pytest.approx(expected)
+    assert figures["pipeline_balance_ff"] == pytest.approx(2 * expected)
+
+
+@pytest.mark.parametrize("larger", ["p", "n"])
+def test_input_balance_sign_in_both_orders(larger):
+    high, low = 166.0, 165.0
+    values = {"p": high, "n": low} if larger == "p" else {"p": low, "n": high}
+    changes = {f"in{node}_ff_{suffix}": values[node] for node in values for suffix in balance.SIGNS}
+    figures, _ = balance.read_balance(output_text(**changes))
+    print(f"INP at {values['p']} fF, INN at {values['n']} fF: input_balance_ff {figures['input_balance_ff']:+g}, "
+          f"pipeline_balance_ff {figures['pipeline_balance_ff']:+g}")
+    assert figures["input_balance_ff"] == pytest.approx(values["p"] - values["n"])
+    assert figures["pipeline_balance_ff"] == pytest.approx(figures["output_balance_ff"] + values["p"] - values["n"])
+    assert figures["summing_balance_ff"] == pytest.approx(9.0)
 
 
 @pytest.mark.parametrize("name", ["outp_v_pos", "outn_v_neg"])
@@ -209,17 +229,20 @@ def test_push_must_set_the_sign(name):
     print(f"{name} of {sign * 0.001:+g} uV read, 0 and {-sign * 0.001:+g} uV refused")
 
 
+@pytest.mark.parametrize("name", ["topn_ff_neg", "inp_ff_pos", "inn_ff_neg"])
 @pytest.mark.parametrize("value", ["0", "-0.001", "nan"])
-def test_capacitance_limit(value):
-    balance.read_balance(output_text(topn_ff_neg=0.001))
+def test_capacitance_limit(name, value):
+    balance.read_balance(output_text(**{name: 0.001}))
     with pytest.raises(balance.BalanceError, match="passive load"):
-        balance.read_balance(output_text(topn_ff_neg=value))
-    print(f"topn_ff_neg of {value} refused")
+        balance.read_balance(output_text(**{name: value}))
+    print(f"{name} of 0.001 read, of {value} refused")
 
 
-def test_garbled_figure():
+@pytest.mark.parametrize("name", ["outn_ff_pos", "inp_ff_neg", "inn_ff_pos"])
+def test_garbled_figure(name):
     with pytest.raises(measure.MeasureError, match="not a number"):
-        balance.read_balance(output_text(outn_ff_pos="7.2e+01x"))
+        balance.read_balance(output_text(**{name: "7.2e+01x"}))
+    print(f"{name} of 7.2e+01x refused")
 
 
 def test_aborted_run():
@@ -232,7 +255,9 @@ def test_aborted_run():
 def test_small_stage_against_known_capacitors(header, tmp_path):
     figures = run_all({"hierarchical": SMALL, "flat": FLAT}, header, tmp_path)
     expected = {**SMALL_FF, "summing_balance_ff": SMALL_FF["topp_ff"] - SMALL_FF["topn_ff"],
-                "output_balance_ff": SMALL_FF["outp_ff"] - SMALL_FF["outn_ff"]}
+                "output_balance_ff": SMALL_FF["outp_ff"] - SMALL_FF["outn_ff"],
+                "input_balance_ff": SMALL_FF["inp_ff"] - SMALL_FF["inn_ff"]}
+    expected["pipeline_balance_ff"] = expected["output_balance_ff"] + expected["input_balance_ff"]
     for form, read in figures.items():
         for name in balance.FIGURES:
             print(f"{form} {name}: {read[name]:.3f} against {expected[name]:.3f}")
@@ -254,19 +279,24 @@ def stage_runs(header, tmp_path_factory):
 def test_extra_capacitor_moves_its_balance(stage_runs, net):
     figures, _ = stage_runs
     moved, sign = SHIFTS[net]
-    other = next(figure for figure in BALANCES if figure != moved)
-    shift = figures[net][moved] - figures["baseline"][moved]
-    stray = figures[net][other] - figures["baseline"][other]
-    print(f"{EXTRA_FF:g} fF on {net}: {moved} moves {shift:+.4f} fF, {other} {stray:+.4f} fF")
-    assert abs(shift - sign * EXTRA_FF) <= 0.1 * EXTRA_FF
-    assert abs(stray) <= 0.1 * EXTRA_FF
+    shifts = {name: figures[net][name] - figures["baseline"][name] for name in balance.BALANCES}
+    print(f"{EXTRA_FF:g} fF on {net}: " + ", ".join(f"{name} {shift:+.4f} fF" for name, shift in shifts.items()))
+    assert abs(shifts[moved] - sign * EXTRA_FF) <= 0.1 * EXTRA_FF
+    for other in BALANCES:
+        if other != moved:
+            assert abs(shifts[other]) <= 0.1 * EXTRA_FF
+
+    # Check that the pipeline balance follows the output and input balances alone
+    expected = sign * EXTRA_FF if moved != "summing_balance_ff" else 0.0
+    assert abs(shifts["pipeline_balance_ff"] - expected) <= 0.1 * EXTRA_FF
 
 
-def test_missing_figure_fails(stage_runs):
+@pytest.mark.parametrize("name", ["outn_ff_neg", "inp_ff_pos", "inn_ff_neg"])
+def test_missing_figure_fails(stage_runs, name):
     _, folder = stage_runs
     text = (folder / "baseline" / "stage_balance.log").read_text()
     balance.read_balance(text)
-    text = "\n".join(line for line in text.splitlines() if not line.strip().startswith("outn_ff_neg"))
+    text = "\n".join(line for line in text.splitlines() if not line.strip().startswith(name))
     with pytest.raises(measure.MeasureError, match="no figure"):
         balance.read_balance(text)
-    print("a run without outn_ff_neg is refused")
+    print(f"a run without {name} is refused")

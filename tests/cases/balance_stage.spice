@@ -25,4 +25,8 @@ CCMC CMC VSS 10f
 COUTP OUTP VSS 50f
 COUTN OUTN VSS 53f
 CCROSS TOPP OUTN 1f
+RINP INP B1P 1k
+RINN INN B1N 1k
+C1P B1P TOPP 31f
+C1N B1N TOPN 28f
 .ends dac_stage

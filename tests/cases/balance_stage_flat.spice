@@ -22,4 +22,8 @@ C4 cmc VSS 10f
 C5 OUTP VSS 50f
 C6 OUTN VSS 53f
 C7 topp OUTN 1f
+R8 INP b1p 1k
+R9 INN b1n 1k
+C8 b1p topp 31f
+C9 b1n topn 28f
 .ends dac_stage
