@@ -12,7 +12,7 @@ architecture carries the fix for each of findings 1 to 30, and this table
 carries the rule for each of R1 to R3.
 
 The project is in build step 5 of the AKIMS architecture (section Build
-order), with the stage built as a schematic and not yet drawn. It contains
+order), with the stage drawn and signed off in DRC, LVS and extraction. It contains
 the circuit model, the netlister, the layout writer, the tiler with MIM and
 MOS patterns, the MIM unit arrays ``cap_array`` and ``cap_array_hold``, the
 MOS device, the transmission gate ``tgate``, the driverless ``switch``, the
@@ -20,8 +20,8 @@ logic gates, the mirror ``mirror``, the differential pair ``diff_pair``, the
 tap rings, the closed guard-ring rule, the gm/Id tables, the OTA sizing
 script, the switch on-resistance tables, ``ota_fc`` and ``ota_hold`` with
 their CMFB on the current sinks, drawn and extracted with their benches, and
-the ``dac_stage`` schematic with its ``settle``, ``startup`` and
-``loopgain`` benches and the ``psrr_stage`` study. For a finding that no part
+the drawn ``dac_stage`` with its ``settle``, ``startup``, ``loopgain`` and
+``balance`` benches and the ``psrr_stage`` study. For a finding that no part
 built so far covers, the
 table names the build step that will cover it and the row of
 ``signoff/pending`` that keeps it open until then. You can see the open rows
@@ -336,11 +336,18 @@ at the end of a ``make test`` run, which prints that list.
        ``cm_error_sample_mv``, which read -1.9 mV to 8.6 mV and 2.1 mV to
        19.4 mV at the five corners on the schematic (stage report,
        2026-12-21), with the CMFB on the sinks and the sinks trimmed to
-       centre its offset at tt. The extracted figures come with the stage
-       layout. Open as ``dac:spec:cmfb_startup``. The banded OTA layout
-       shields CMC: the extracted ``ota_fc`` has 0.005 fF from P1B to CMC,
-       and 1.65 fF from CMC to P1, P2, P1B, P2B, CSPT and CSNT together,
-       against 12.5 fF before (OTA report, 2026-12-21).
+       centre its offset at tt. The banded OTA layout shields CMC: the
+       extracted ``ota_fc`` has 0.005 fF from P1B to CMC, and 1.65 fF from
+       CMC to P1, P2, P1B, P2B, CSPT and CSNT together, against 12.5 fF
+       before (OTA report, 2026-12-21). On the extracted stage,
+       ``startup`` reads 5 to 7 cycles, a common mode -3.1 mV to 2.5 mV
+       from VCM at the end of redistribution and -9.8 mV to -0.7 mV at the
+       end of sampling at the five corners (``signoff sim signoff/dac.toml
+       startup``, 2026-12-21), so the 5 mV aim holds at the end of
+       redistribution, where the next stage samples, and not at the end of
+       sampling at tt, ``ss_hot`` and fs. The first drawing of the stage,
+       around the earlier ``ota_fc``, never started (17 mV to 24 mV and
+       35 mV to 47 mV after 31 periods), as the finding predicted.
    * - 22, hold bench passed a stage 8 on the wrong phase
      - Driven like the settle bench, stage 8 samples with its reset switch
        closed exactly while the hold samples, so the hold copies zero and

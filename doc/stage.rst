@@ -429,8 +429,11 @@ The summing nodes are balanced within 0.17 fF at every corner (TOPP less
 TOPN). The outputs are not: OUTP carries 13.2 fF to 13.6 fF more than OUTN,
 because OUTP crosses the stage to leave at the right edge and OUTN does
 not. The next stage's input carries the opposite difference, because INN
-crosses that stage and INP does not, so an inter-stage node is balanced in
-a pipeline row (see Capacitance balance).
+crosses that stage and INP does not: INN reads 14.6 fF more than INP at
+every corner, so ``pipeline_balance_ff``, the difference between the two
+inter-stage nodes of a row of alike stages, is -1.0 fF to -1.4 fF
+(``signoff sim signoff/dac.toml balance``, 2026-12-21, see Capacitance
+balance).
 
 The settled common-mode error at the end of redistribution has two parts.
 The first is the offset of the CMFB, which settles with CMC less the sinks'
@@ -663,12 +666,13 @@ edit must add exactly one line after the stage's ``.subckt`` line and leave
 every subcircuit otherwise as it read, on the schematic, on a small stage of
 ideal elements and on two flat netlists in the extracted form, where it
 finds ``topp``, ``topn`` and ``cmc``. At tt on the schematic, 2 fF from
-TOPP, TOPN, OUTP or OUTN to VSS moved its balance by +2.000 fF or -2.000 fF
-and the other balance by less than 0.001 fF, against 10 % of 2 fF. The small
-stage (``tests/cases/balance_stage.spice`` and its flat form) read its known
-capacitors within 0.05 fF in both forms (201.000 fF and 195.000 fF on the
-summing nodes, 56.673 fF and 60.673 fF against 56.667 fF and 60.667 fF on
-the outputs, where 10 fF to CMC is in series with 20 fF). A netlist without
+TOPP, TOPN, OUTP, OUTN, INP or INN to VSS moved its balance by +2.000 fF or
+-2.000 fF and the other balances by less than 0.001 fF, against 10 % of
+2 fF. The small stage (``tests/cases/balance_stage.spice`` and its flat
+form) read its known capacitors within 0.05 fF in both forms (232.000 fF
+and 223.000 fF on the summing nodes, 31.000 fF and 28.000 fF on the inputs,
+56.673 fF and 60.673 fF against 56.667 fF and 60.667 fF on the outputs,
+where 10 fF to CMC is in series with 20 fF). A netlist without
 ``dac_stage``, without TOPP, cut off or missing, a failed ngspice run, a
 missing or garbled figure, an output just past 50 mV from VCM and an offset
 that does not follow its push each fail.

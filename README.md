@@ -143,7 +143,9 @@ The layout is drawn from the same description as the schematic. `akims/blocks/ot
 | IBIAS | in | 10 uA into the pin |
 | VDD, VSS | supply | |
 
-The switches are sized from tables of on-resistance against the voltage they pass, at the five corners and three crossings, which `make switches` writes into `akims/sizing/tables/switch/` (`doc/switches.rst`). Four benches run on the stage. `settle` (`benches/settle.sp` with `benches/settle_post.py`) loads the stage with a second `dac_stage` on the opposite phases and prints `error_lsb` and `supply_ua`. `startup` (`benches/startup.sp` with `benches/startup_post.py`) ramps VDD in 1 us and prints `settle_cycles` and the settled common-mode error at the end of both phases. `loopgain` (`benches/loopgain.py`) is a command that moves the input pair's gates off the summing nodes in a copy of the netlist and prints `loop_db`, `unity_mhz` and `phase_margin_deg`. `balance` (`benches/stage_balance.py`) is a command that brings out TOPP, TOPN and CMC in a copy of the netlist, holds the stage in the sampling phase with code zero, and prints the capacitance of TOPP, TOPN, OUTP and OUTN with `summing_balance_ff` (TOPP less TOPN) and `output_balance_ff` (OUTP less OUTN), each from the current that 1 V at 1 MHz drives into the node. On the schematic the stage meets the `stage_settle`, `stage_current` and `cmfb_startup` rows and the two stretch rows at every corner. `signoff/dac_crossings.toml` adds the crossings as corners for runs outside CI, for example `signoff sim signoff/dac_crossings.toml settle --schematic`, and holds `startup_hold` (`benches/startup_hold.sp`), a start-up run of `ota_hold` in a flip-around network of the hold's capacitors. `signoff/dac_studies.toml` holds the studies that cost more CPU than CI can spare: `psrr_stage` (`benches/psrr_stage.sp` with `benches/psrr_stage_post.py`) prints the stage's supply rejection at 1 MHz at three output levels, and `psrr_stage_half` is the same bench at half the ripple. Run them with `signoff sim signoff/dac_studies.toml psrr_stage --schematic`. `doc/stage.rst` gives the circuit, the switch and gate tables, the phase timing, the supply rejection and the figures of every corner and crossing.
+The layout (`akims/blocks/stage_layout.py`) places every part as an instance: the array and the OTA on the vertical axis, the switches of the P half on the left and their mirror images on the right, and the gates with the reset switch in a row along the bottom, all inside a closed p-tap ring tied to VSS. The stage is wired above its cells in `met3` and `met4`. You can place stages side by side into a pipeline row with no wiring between them: the references, VDD and VSS run from edge to edge, each output leaves at the right edge on the track by which the next stage's input enters at its left edge, the clock and code pins enter at the bottom edge, and IBIAS leaves at the top. Each summing node runs up a corridor beside the array between two VSS shields and stays at least 1 um from every clock, code and select line, from the outputs and from the other half's plates. `doc/stage.rst` shows the layout and gives its area breakdown.
+
+The switches are sized from tables of on-resistance against the voltage they pass, at the five corners and three crossings, which `make switches` writes into `akims/sizing/tables/switch/` (`doc/switches.rst`). Four benches run on the stage. `settle` (`benches/settle.sp` with `benches/settle_post.py`) loads the stage with a second `dac_stage` on the opposite phases and prints `error_lsb` and `supply_ua`. `startup` (`benches/startup.sp` with `benches/startup_post.py`) ramps VDD in 1 us and prints `settle_cycles` and the settled common-mode error at the end of both phases. `loopgain` (`benches/loopgain.py`) is a command that moves the input pair's gates off the summing nodes in a copy of the netlist and prints `loop_db`, `unity_mhz` and `phase_margin_deg`. `balance` (`benches/stage_balance.py`) is a command that brings out TOPP, TOPN and CMC in a copy of the netlist, holds the stage in the sampling phase with code zero, and prints the capacitance of TOPP, TOPN, OUTP, OUTN, INP and INN with `summing_balance_ff` (TOPP less TOPN), `output_balance_ff` (OUTP less OUTN), `input_balance_ff` (INP less INN) and `pipeline_balance_ff` (the sum of the last two), each from the current that 1 V at 1 MHz drives into the node. On the schematic the stage meets the `stage_settle`, `stage_current` and `cmfb_startup` rows and the two stretch rows at every corner. `signoff/dac_crossings.toml` adds the crossings as corners for runs outside CI, for example `signoff sim signoff/dac_crossings.toml settle --schematic`, and holds `startup_hold` (`benches/startup_hold.sp`), a start-up run of `ota_hold` in a flip-around network of the hold's capacitors. `signoff/dac_studies.toml` holds the studies that cost more CPU than CI can spare: `psrr_stage` (`benches/psrr_stage.sp` with `benches/psrr_stage_post.py`) prints the stage's supply rejection at 1 MHz at three output levels, and `psrr_stage_half` is the same bench at half the ripple. Run them with `signoff sim signoff/dac_studies.toml psrr_stage --schematic`. `doc/stage.rst` gives the circuit, the switch and gate tables, the phase timing, the supply rejection and the figures of every corner and crossing.
 
 ## Guard-ring rule
 
