@@ -2,7 +2,8 @@
 
 from akims import tech
 from akims.layout import ring
-from akims.placement.instances import PAD, Placed, Wiring, outline, pack_tracks
+from akims.placement.instances import PAD, PITCH, TRACK, Placed, Wiring, outline, pack_tracks, snap
+from akims.placement.instances import Router as InstanceRouter
 from akims.tiler import PatternError
 
 # Neighbouring p-tap rings overlap by their implant margins, so that their taps abut
@@ -14,9 +15,6 @@ SUMMING_OFFSET = 1300       # summing node's column from the array's edge
 PLATE_STEP = 700            # between the two plates' columns beside the array
 SHIELD_INNER = 500          # VSS shield between the summing node and the array
 UNDER_OTA = 5600            # channel between the switch band and the OTA, for the references
-TRACK = 400                 # met4 width in the channel over the gates
-PITCH = 700
-JOG = 8000                  # how far a short met2 track may run out to a free column
 
 # Gates and the reset switch in one row, left to right
 GATE_ROW = ["IPRD", "IUP", "NNEG", "ANEG", "INEG", "NZERO", "SRESET", "AZERO", "IZERO", "NPOS", "APOS",
@@ -50,10 +48,6 @@ KEEP_OFF = 1000
 # add to or subtract from its feedback capacitance
 OTHER_HALF = {"TOPP": {"OUTP", "OUTN", "B1N", "B2N", "INP", "INN"},
               "TOPN": {"OUTP", "OUTN", "B1P", "B2P", "INP", "INN"}}
-
-
-def snap(value):
-    return value // tech.GRID_NM * tech.GRID_NM
 
 
 def place(found):
@@ -129,10 +123,9 @@ def route(cell, places):
     return outer
 
 
-class Router:
+class Router(InstanceRouter):
     def __init__(self, cell, wiring, parts, instances, ports, outer):
-        self.cell, self.wiring, self.parts, self.instances = cell, wiring, parts, instances
-        self.ports, self.outer = ports, outer
+        super().__init__(cell, wiring, parts, instances, ports, outer)
         gate_tops = [parts[name].outline()[3] for name in GATE_ROW]
         self.channel = (outer[1] + RING_WIDTH + RING_GAP // 2, max(gate_tops) - OVERLAP)
 
@@ -156,86 +149,6 @@ class Router:
         self.join_top()
 
     # Access to a port: a point on its own met2, landed with a via up to met3
-    def accesses(self, name, port):
-        part = self.parts[name]
-        layer, label = part.label(port)
-        if layer == "met3":
-            # Join a port labelled on met3 at its label
-            return [(snap((label[0] + label[2]) // 2), snap((label[1] + label[3]) // 2), label + ("met3",))]
-        boxes = [(box, "met2") for box in part.metal(port, "met2")]
-        if not boxes:
-            # Land on the top side of a supply ring, which no track crosses
-            rings = [box for box in part.metal(port, "met1") if box[2] - box[0] > 4 * PAD and box[3] - box[1] >= PAD]
-            boxes = [(max(rings, key=lambda box: box[3]), "met1")] if rings else []
-        if not boxes:
-            raise PatternError(f"port {port} of {name} has no met2 or ring to land on")
-        points = []
-        for box, layer in sorted(boxes, key=lambda item: (item[0][1], item[0][0])):
-            if layer == "met1":
-                box = (box[0], box[1] + (box[3] - box[1] - PAD) // 2, box[2], box[1] + (box[3] - box[1] + PAD) // 2)
-                box = box + ("met1",)
-            middle = snap((box[1] + box[3]) // 2)
-            centre = snap((box[0] + box[2]) // 2)
-            reach = max(0, (box[2] - box[0]) // 2 - PAD // 2) + (JOG if layer == "met2" else 0)
-            steps = sorted({centre + sign * offset for offset in range(0, reach + 1, 100) for sign in (-1, 1)},
-                           key=lambda x: abs(x - centre))
-            points += [(x, middle, box) for x in steps]
-        return points
-
-    def land(self, x, y, box, net):
-        """Drop from met3 to a met2 track at (x, y), widening the track under the cut, or to a met1 ring."""
-        if box[4:] == ("met3",):
-            self.wiring.add("met3", (x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2), net)
-            return
-        if len(box) > 4:
-            self.wiring.via("via1", x, y, net, pads=False)
-        self.wiring.add("met2", self.strip(x, box), net)
-        self.wiring.via("via2", x, y, net, pads=False)
-        self.wiring.add("met3", (x - PAD // 2, y - PAD // 2 - PITCH // 2, x + PAD // 2, y + PAD // 2 + PITCH // 2), net)
-
-    @staticmethod
-    def strip(x, box):
-        """Return the met2 under a cut at x: a pad, or the track run out to the cut."""
-        if len(box) > 4:
-            return (x - PAD // 2, box[1], x + PAD // 2, box[3])
-        return (min(x - PAD // 2, box[2] - PAD // 2), box[1], max(x + PAD // 2, box[0] + PAD // 2), box[3])
-
-    def column_free(self, x, y0, y1, net, box):
-        low, high = min(y0, y1), max(y0, y1)
-        if box[4:] == ("met3",):
-            return self.wiring.free("met3", (x - PAD // 2, low - PAD // 2, x + PAD // 2, high + PAD // 2), net)
-        return (self.wiring.free("met3", (x - PAD // 2, low - PAD // 2 - PITCH // 2, x + PAD // 2,
-                                          high + PAD // 2 + PITCH // 2), net)
-                and self.wiring.free("met2", self.strip(x, box), net))
-
-    def drop(self, name, port, net, y_to):
-        """Run met3 from a port to the height y_to at the first free access point; return its x."""
-        for x, y, box in self.accesses(name, port):
-            if self.column_free(x, y, y_to, net, box):
-                self.land(x, y, box, net)
-                low, high = sorted((y, y_to))
-                self.wiring.add("met3", (x - TRACK // 2, low - TRACK // 2, x + TRACK // 2, high + TRACK // 2), net)
-                return x
-
-        # Step aside in met4 at the port's height where no column runs straight
-        for x, y, box in self.accesses(name, port):
-            if not self.column_free(x, y, y, net, box):
-                continue
-            for offset in range(PITCH, JOG + 1, 100):
-                for side in (-1, 1):
-                    aside = x + side * offset
-                    span = (min(x, aside) - PAD // 2, y - TRACK // 2, max(x, aside) + PAD // 2, y + TRACK // 2)
-                    low, high = sorted((y, y_to))
-                    column = (aside - TRACK // 2, low - TRACK // 2, aside + TRACK // 2, high + TRACK // 2)
-                    if self.wiring.free("met4", span, net) and self.wiring.free("met3", column, net):
-                        self.land(x, y, box, net)
-                        self.wiring.via("via3", x, y, net)
-                        self.wiring.add("met4", span, net)
-                        self.wiring.via("via3", aside, y, net)
-                        self.wiring.add("met3", column, net)
-                        return aside
-        raise PatternError(f"no free column from {name}.{port} ({net}) to y = {y_to}")
-
     def drop_around(self, name, port, net, y_to, side):
         """Run from a port down to the detour track, out past the array on one side, and down to y_to."""
         y = self.detour
@@ -251,19 +164,6 @@ class Router:
                 self.wiring.add("met3", column, net)
                 return x
         raise PatternError(f"no way around the array from {name}.{port} ({net})")
-
-    def reach(self, name, port, net, x_to):
-        """Land on a port at the first free access point and run met4 across to the column at x_to."""
-        for x, y, box in self.accesses(name, port):
-            low, high = sorted((x, x_to))
-            span = (low - PAD // 2, y - TRACK // 2, high + PAD // 2, y + TRACK // 2)
-            if self.column_free(x, y, y, net, box) and self.wiring.free("met4", span, net):
-                self.land(x, y, box, net)
-                self.wiring.via("via3", x, y, net)
-                self.wiring.via("via3", x_to, y, net)
-                self.wiring.add("met4", span, net)
-                return y
-        raise PatternError(f"no free way from {name}.{port} ({net}) across to x = {x_to}")
 
     # Channel over the gates
     def plan_channel(self):
@@ -437,13 +337,6 @@ class Router:
             if box[1] <= top + OVERLAP:
                 top = max(top, box[3])
         return top - RING_WIDTH
-
-    def strap_end(self, array, port, layer, side):
-        """Return the middle of a strap's end outside the array."""
-        boxes = [box for box in array.metal(port, layer)]
-        end = min(boxes, key=lambda box: box[0]) if side < 0 else max(boxes, key=lambda box: box[2])
-        x = end[0] + PAD // 2 if side < 0 else end[2] - PAD // 2
-        return snap(x), snap((end[1] + end[3]) // 2)
 
     def join_top(self):
         """Bring IBIAS out at the top edge, straight up from the OTA."""

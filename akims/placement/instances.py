@@ -25,8 +25,15 @@ CUTS = {
     "via3": ("met3", "met4", _um("via3.1")),
 }
 PAD = 400
+TRACK = 400                 # width of a routed wire
+PITCH = 700                 # between routed wires of different nets
+JOG = 8000                  # how far a short met2 track may run out to a free column
 BELOW = {"met2": "met1", "met3": "met2", "met4": "met3"}
 VIA_UP = {"met1": "via1", "met2": "via2", "met3": "via3"}
+
+
+def snap(value):
+    return value // tech.GRID_NM * tech.GRID_NM
 
 
 def outline(cell):
@@ -209,3 +216,112 @@ def pack_tracks(spans, pitch, base):
             tracks.append([(low, high)])
             placed[net] = base + (len(tracks) - 1) * pitch
     return placed, len(tracks)
+
+
+class Router:
+    """Joins the ports of placed instances with met3 columns and met4 runs, through a Wiring."""
+
+    def __init__(self, cell, wiring, parts, instances, ports, outer):
+        self.cell, self.wiring, self.parts, self.instances = cell, wiring, parts, instances
+        self.ports, self.outer = ports, outer
+
+    def accesses(self, name, port):
+        part = self.parts[name]
+        layer, label = part.label(port)
+        if layer == "met3":
+            # Join a port labelled on met3 at its label
+            return [(snap((label[0] + label[2]) // 2), snap((label[1] + label[3]) // 2), label + ("met3",))]
+        boxes = [(box, "met2") for box in part.metal(port, "met2")]
+        if not boxes:
+            # Land on the top side of a supply ring, which no track crosses
+            rings = [box for box in part.metal(port, "met1") if box[2] - box[0] > 4 * PAD and box[3] - box[1] >= PAD]
+            boxes = [(max(rings, key=lambda box: box[3]), "met1")] if rings else []
+        if not boxes:
+            raise PatternError(f"port {port} of {name} has no met2 or ring to land on")
+        points = []
+        for box, layer in sorted(boxes, key=lambda item: (item[0][1], item[0][0])):
+            if layer == "met1":
+                box = (box[0], box[1] + (box[3] - box[1] - PAD) // 2, box[2], box[1] + (box[3] - box[1] + PAD) // 2)
+                box = box + ("met1",)
+            middle = snap((box[1] + box[3]) // 2)
+            centre = snap((box[0] + box[2]) // 2)
+            reach = max(0, (box[2] - box[0]) // 2 - PAD // 2) + (JOG if layer == "met2" else 0)
+            steps = sorted({centre + sign * offset for offset in range(0, reach + 1, 100) for sign in (-1, 1)},
+                           key=lambda x: abs(x - centre))
+            points += [(x, middle, box) for x in steps]
+        return points
+
+    def land(self, x, y, box, net):
+        """Drop from met3 to a met2 track at (x, y), widening the track under the cut, or to a met1 ring."""
+        if box[4:] == ("met3",):
+            self.wiring.add("met3", (x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2), net)
+            return
+        if len(box) > 4:
+            self.wiring.via("via1", x, y, net, pads=False)
+        self.wiring.add("met2", self.strip(x, box), net)
+        self.wiring.via("via2", x, y, net, pads=False)
+        self.wiring.add("met3", (x - PAD // 2, y - PAD // 2 - PITCH // 2, x + PAD // 2, y + PAD // 2 + PITCH // 2), net)
+
+    @staticmethod
+    def strip(x, box):
+        """Return the met2 under a cut at x: a pad, or the track run out to the cut."""
+        if len(box) > 4:
+            return (x - PAD // 2, box[1], x + PAD // 2, box[3])
+        return (min(x - PAD // 2, box[2] - PAD // 2), box[1], max(x + PAD // 2, box[0] + PAD // 2), box[3])
+
+    def column_free(self, x, y0, y1, net, box):
+        low, high = min(y0, y1), max(y0, y1)
+        if box[4:] == ("met3",):
+            return self.wiring.free("met3", (x - PAD // 2, low - PAD // 2, x + PAD // 2, high + PAD // 2), net)
+        return (self.wiring.free("met3", (x - PAD // 2, low - PAD // 2 - PITCH // 2, x + PAD // 2,
+                                          high + PAD // 2 + PITCH // 2), net)
+                and self.wiring.free("met2", self.strip(x, box), net))
+
+    def drop(self, name, port, net, y_to):
+        """Run met3 from a port to the height y_to at the first free access point; return its x."""
+        for x, y, box in self.accesses(name, port):
+            if self.column_free(x, y, y_to, net, box):
+                self.land(x, y, box, net)
+                low, high = sorted((y, y_to))
+                self.wiring.add("met3", (x - TRACK // 2, low - TRACK // 2, x + TRACK // 2, high + TRACK // 2), net)
+                return x
+
+        # Step aside in met4 at the port's height where no column runs straight
+        for x, y, box in self.accesses(name, port):
+            if not self.column_free(x, y, y, net, box):
+                continue
+            for offset in range(PITCH, JOG + 1, 100):
+                for side in (-1, 1):
+                    aside = x + side * offset
+                    span = (min(x, aside) - PAD // 2, y - TRACK // 2, max(x, aside) + PAD // 2, y + TRACK // 2)
+                    low, high = sorted((y, y_to))
+                    column = (aside - TRACK // 2, low - TRACK // 2, aside + TRACK // 2, high + TRACK // 2)
+                    if self.wiring.free("met4", span, net) and self.wiring.free("met3", column, net):
+                        self.land(x, y, box, net)
+                        self.wiring.via("via3", x, y, net)
+                        self.wiring.add("met4", span, net)
+                        self.wiring.via("via3", aside, y, net)
+                        self.wiring.add("met3", column, net)
+                        return aside
+        raise PatternError(f"no free column from {name}.{port} ({net}) to y = {y_to}")
+
+    def reach(self, name, port, net, x_to):
+        """Land on a port at the first free access point and run met4 across to the column at x_to."""
+        for x, y, box in self.accesses(name, port):
+            low, high = sorted((x, x_to))
+            span = (low - PAD // 2, y - TRACK // 2, high + PAD // 2, y + TRACK // 2)
+            if self.column_free(x, y, y, net, box) and self.wiring.free("met4", span, net):
+                self.land(x, y, box, net)
+                self.wiring.via("via3", x, y, net)
+                self.wiring.via("via3", x_to, y, net)
+                self.wiring.add("met4", span, net)
+                return y
+        raise PatternError(f"no free way from {name}.{port} ({net}) across to x = {x_to}")
+
+    def strap_end(self, array, port, layer, side):
+        """Return the middle of a strap's end outside the array."""
+        boxes = [box for box in array.metal(port, layer)]
+        end = min(boxes, key=lambda box: box[0]) if side < 0 else max(boxes, key=lambda box: box[2])
+        x = end[0] + PAD // 2 if side < 0 else end[2] - PAD // 2
+        return snap(x), snap((end[1] + end[3]) // 2)
+
