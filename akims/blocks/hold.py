@@ -1,5 +1,6 @@
 # The Nicollini hold stage
 
+from akims.blocks import hold_layout
 from akims.blocks.ota import ota_hold
 from akims.blocks.stage import subcell
 from akims.circuit import Cell
@@ -69,6 +70,10 @@ def parts():
 def dac_hold(name="dac_hold"):
     """Build the differential Nicollini hold: capacitor array, OTA, switches and phase inverters."""
     cell = Cell(name, PORTS, role="hold")
-    for instance, part, nets in parts():
-        cell.add_instance(instance, part, nets)
+    found = parts()
+    places = hold_layout.place(found)
+    for instance, part, nets in found:
+        origin, mirror = places[instance]
+        cell.add_instance(instance, part, nets, origin=origin, mirror=mirror)
+    hold_layout.route(cell, places)
     return cell
