@@ -2,8 +2,11 @@
 
 import pathlib
 
+import pytest
+
 from akims.blocks import hold
 from akims.circuit import netlist
+from akims.sizing import ota as sizing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SUMMING = {"SUMP", "SUMN"}
@@ -44,6 +47,21 @@ def test_every_complement_is_made_inside():
             print(f"{instance.name}: EN {instance.nets['EN']}, ENB {instance.nets['ENB']}")
             assert instance.nets["ENB"] in driven
             assert instance.nets["ENB"] not in hold.PORTS
+
+
+@pytest.mark.parametrize("beta", [0.0, 1.0, -0.39])
+def test_loop_factor_outside_zero_to_one_is_refused(beta):
+    with pytest.raises(sizing.SizingError, match="between 0 and 1"):
+        sizing.looped("ota_hold", beta)
+
+
+def test_loop_factor_replaces_only_beta():
+    target = sizing.looped("ota_hold", 0.39)
+    kept = sizing.TARGETS["ota_hold"]
+    print(f"ota_hold loop at beta {target.beta}, feedback {target.feedback_pf} pF, load {target.load_pf} pF")
+    assert target.beta == 0.39
+    assert (target.feedback_pf, target.load_pf) == (kept.feedback_pf, kept.load_pf)
+    assert sizing.looped("ota_hold", None) is kept
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import math
 import os
 import pathlib
@@ -748,8 +749,18 @@ def report(cell, target, results, margins):
     return missed
 
 
-def report_extracted(cells, folder, scratch, jobs):
-    """Print the loop figures of the committed designs on their extracted netlists."""
+def looped(cell, beta):
+    """Return an OTA's target with its loop at another feedback factor, the feedback capacitance kept."""
+    target = TARGETS[cell]
+    if beta is None:
+        return target
+    if not 0 < beta < 1:
+        raise SizingError(f"a feedback factor lies between 0 and 1, not {beta}")
+    return dataclasses.replace(target, beta=beta)
+
+
+def report_extracted(cells, folder, scratch, jobs, beta=None):
+    """Print the loop figures of the committed designs on their extracted netlists, at another feedback factor if given."""
     runs = []
     for cell in cells:
         spice = pathlib.Path(folder) / f"{cell}.spice"
@@ -759,13 +770,14 @@ def report_extracted(cells, folder, scratch, jobs):
         runs += [(cell, spice, corner) for corner in corners()]
     try:
         with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-            futures = [pool.submit(run_deck, "loop", spice, cell, blocks.load_design(cell), TARGETS[cell], corner,
+            futures = [pool.submit(run_deck, "loop", spice, cell, blocks.load_design(cell), looped(cell, beta), corner,
                                    pathlib.Path(scratch) / "extracted") for cell, spice, corner in runs]
             results = [future.result() for future in futures]
     except (SizingError, blocks.DesignError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print("extracted: loop unity-gain frequency in MHz and phase margin in degrees")
+    factors = ", ".join(f"{cell} {looped(cell, beta).beta:g}" for cell in cells)
+    print(f"extracted: loop unity-gain frequency in MHz and phase margin in degrees, at a feedback factor of {factors}")
     for (cell, _, _), (corner, figures, _) in zip(runs, results):
         print(f"{cell:9} {corner:8} {figures['loop_hz'] / 1e6:6.1f} {figures['phase_margin_deg']:5.1f}")
     return 0
@@ -779,6 +791,7 @@ def main(argv=None):
     parser.add_argument("--scratch", default="build/sizing", help="folder for the ngspice runs")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     parser.add_argument("--extracted", help="folder of extracted netlists; only report their loop figures")
+    parser.add_argument("--beta", type=float, help="with --extracted, the feedback factor of the loop (the hold's is 0.39)")
     args = parser.parse_args(argv)
     unknown = [cell for cell in args.cells if cell not in TARGETS]
     if unknown:
@@ -792,7 +805,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     if args.extracted:
-        return report_extracted(args.cells, args.extracted, args.scratch, args.jobs)
+        return report_extracted(args.cells, args.extracted, args.scratch, args.jobs, args.beta)
     failed = False
     for cell in args.cells:
         target = TARGETS[cell]
