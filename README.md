@@ -46,6 +46,7 @@ The sizing script uses the standard library only. numpy, which the behavioural m
 | `inv`, `nand2`, `nor2` | logic gates at L 0.15 um (inverter 1 um and 2 um, NAND nfets 2 um in series and pfets 2 um, NOR nfets 1 um and pfets 4 um in series) | A, (B,) Y, VDD, VSS |
 | `sw_top`, `sw_in`, `sw_refp`, `sw_refn`, `sw_refm`, `sw_fb`, `sw_reset` | the stage's switches, sized copies of `switch` (see the stage section) | as `switch` |
 | `inv_code`, `nor2_code`, `nand2_code`, `inv_select`, `inv_clock`, `inv_feedback` | the stage's gates, sized copies of `inv`, `nor2` and `nand2` | as the gate |
+| `dac_hold` | the Nicollini hold that closes the pipeline, drawn from `cap_array_hold`, `ota_hold`, twelve switches and two inverters placed as instances (see below) | see the hold port table |
 | `dac_stage` | the differential 2-C stage, drawn from `cap_array`, `ota_fc`, fifteen switches and thirteen gates placed as instances (see below) | see the stage port table |
 
 The top plate (`capm`, reached through `via3` from `met4`) is always the summing-node side, and the bottom plate is `met3`. Dummies have both plates tied to VSS, and a p-tap guard ring around each array is tied to VSS. Top-plate straps and their ports are on `met4`, bottom-plate straps and their ports on `met2`, and VSS is labelled on the guard ring's `met1`.
@@ -146,6 +147,20 @@ The layout is drawn from the same description as the schematic. `akims/blocks/ot
 The layout (`akims/blocks/stage_layout.py`) places every part as an instance: the array and the OTA on the vertical axis, the switches of the P half on the left and their mirror images on the right, and the gates with the reset switch in a row along the bottom, all inside a closed p-tap ring tied to VSS. The stage is wired above its cells in `met3` and `met4`. You can place stages side by side into a pipeline row with no wiring between them: the references, VDD and VSS run from edge to edge, each output leaves at the right edge on the track by which the next stage's input enters at its left edge, the clock and code pins enter at the bottom edge, and IBIAS leaves at the top. Each summing node runs up a corridor beside the array between two VSS shields and stays at least 1 um from every clock, code and select line, from the outputs and from the other half's plates. `doc/stage.rst` shows the layout and gives its area breakdown.
 
 The switches are sized from tables of on-resistance against the voltage they pass, at the five corners and three crossings, which `make switches` writes into `akims/sizing/tables/switch/` (`doc/switches.rst`). Four benches run on the stage. `settle` (`benches/settle.sp` with `benches/settle_post.py`) loads the stage with a second `dac_stage` on the opposite phases and prints `error_lsb` and `supply_ua`. `startup` (`benches/startup.sp` with `benches/startup_post.py`) ramps VDD in 1 us and prints `settle_cycles` and the settled common-mode error at the end of both phases. `loopgain` (`benches/loopgain.py`) is a command that moves the input pair's gates off the summing nodes in a copy of the netlist and prints `loop_db`, `unity_mhz` and `phase_margin_deg`. `balance` (`benches/stage_balance.py`) is a command that brings out TOPP, TOPN and CMC in a copy of the netlist, holds the stage in the sampling phase with code zero, and prints the capacitance of TOPP, TOPN, OUTP, OUTN, INP and INN with `summing_balance_ff` (TOPP less TOPN), `output_balance_ff` (OUTP less OUTN), `input_balance_ff` (INP less INN) and `pipeline_balance_ff` (the sum of the last two), each from the current that 1 V at 1 MHz drives into the node. On the schematic the stage meets the `stage_settle`, `stage_current` and `cmfb_startup` rows and the two stretch rows at every corner. `signoff/dac_crossings.toml` adds the crossings as corners for runs outside CI, for example `signoff sim signoff/dac_crossings.toml settle --schematic`, and holds `startup_hold` (`benches/startup_hold.sp`), a start-up run of `ota_hold` in a flip-around network of the hold's capacitors. `signoff/dac_studies.toml` holds the studies that cost more CPU than CI can spare: `psrr_stage` (`benches/psrr_stage.sp` with `benches/psrr_stage_post.py`) prints the stage's supply rejection at 1 MHz at three output levels, and `psrr_stage_half` is the same bench at half the ripple. Run them with `signoff sim signoff/dac_studies.toml psrr_stage --schematic`. `doc/stage.rst` gives the circuit, the switch and gate tables, the phase timing, the supply rejection and the figures of every corner and crossing.
+
+## The hold stage
+
+`dac_hold` (`akims/blocks/hold.py`, layout in `akims/blocks/hold_layout.py`) closes the pipeline with Nicollini's sample-and-hold. It places one `cap_array_hold`, one `ota_hold`, twelve of the stage's switch cells and two inverters. CA stays between each summing node and its own output, CS (two units) samples the input against VCMI while PS and PSD are high, and CB sits between VCMI and the opposite output. While PT and PTD are high, CS and CB join the summing node, CS to its own output and CB to the opposite one, so the output copies the input and stays valid in both phases. The summing-node switches open on PT and CS's bottom-plate switch on PTD. The hold abuts the last stage of a pipeline row, its inputs on the tracks of the stage's outputs. `doc/hold.rst` gives the circuit, the layout and the bench.
+
+| port | direction | description |
+|---|---|---|
+| INP, INN | in | V(8), stage 8's output |
+| OUTP, OUTN | out | the DAC output, valid in both phases, 1 pF per side |
+| PS, PSD | in | early and delayed sampling phase (P1 and P1D, while CLK is high) |
+| PT, PTD | in | early and delayed transfer phase (P2 and P2D) |
+| VCMI, VCM | in | 0.24 V and 0.9 V |
+| IBIAS | in | 10 uA into the pin |
+| VDD, VSS | supply | |
 
 ## Guard-ring rule
 
