@@ -142,29 +142,34 @@ def held_code(up, dn, vdd):
     return int(up > vdd / 2) - int(dn > vdd / 2)
 
 
-def settle_periods(waves, warmup):
-    """Return the settling error of every redistribution phase after the warm-up."""
-    redistributions = waves.phases("prd")
+def settle_periods(waves, warmup, vin="vin", vout="vout", psd="psd", prd="prd"):
+    """Return the settling error of every redistribution phase after the warm-up.
+
+    The keyword arguments name the columns of the stage's input, output and phases, for a bench
+    that writes more than one stage.
+    """
+    redistributions = waves.phases(prd)
     if not redistributions:
-        raise PostError(f"PRD never rises and falls in {waves.path}, so there is no redistribution phase")
-    samples = [waves.fall(phase, 0.5) for phase in waves.phases("psd")]
+        raise PostError(f"{prd.upper()} never rises and falls in {waves.path}, so there is no redistribution phase")
+    samples = [waves.fall(phase, 0.5) for phase in waves.phases(psd)]
     periods = []
     previous = -math.inf
     for number, phase in enumerate(redistributions, start=1):
         # Take the last PSD fall after the previous redistribution phase and before this one
+        # An even stage redistributes before it first samples, so a warm-up phase may have none.
         held = [instant for instant in samples if previous < instant < phase.rise]
         previous = waves.fall(phase, 0.9)
-        if not held:
-            raise PostError(f"redistribution phase {number} (PRD rises at {phase.rise * 1e9:.3f} ns) "
-                            f"has no sampling phase before it")
         if number <= warmup:
             continue
+        if not held:
+            raise PostError(f"redistribution phase {number} ({prd.upper()} rises at {phase.rise * 1e9:.3f} ns) "
+                            f"has no sampling phase before it")
         instant = held[-1]
-        vin = waves.at("vin", instant)
+        level = waves.at(vin, instant)
         code = held_code(waves.at("up", instant), waves.at("dn", instant), waves.at("vdd", instant))
-        ideal = (vin + code * waves.at("vref", instant)) / 2
-        vout = waves.at("vout", waves.end(phase))
-        periods.append(Period(number, vin, code, vout, ideal, abs(vout - ideal) / LSB))
+        ideal = (level + code * waves.at("vref", instant)) / 2
+        output = waves.at(vout, waves.end(phase))
+        periods.append(Period(number, level, code, output, ideal, abs(output - ideal) / LSB))
     return periods
 
 

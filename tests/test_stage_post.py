@@ -6,7 +6,7 @@ import re
 import pytest
 
 from akims import measure
-from post_scripts import figures, post
+from post_scripts import NS, VDD, figures, post, pulses, steps, write_waveforms
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SETTLE = ROOT / "benches" / "settle_post.py"
@@ -15,58 +15,8 @@ DECK = ROOT / "tests" / "cases" / "settle_ideal.sp"
 SETTLE_COLUMNS = ["time", "vin", "vout", "vref", "up", "dn", "psd", "prd", "vdd"]
 STARTUP_COLUMNS = ["time", "vocm", "vcm", "psd", "prd", "vdd"]
 LSB = 6.25e-3
-VDD = 1.8
 VCM = 0.9
 VREF = 0.8
-NS = 1e-9
-
-
-def level(points, instant):
-    """Return a piecewise-linear signal at an instant, constant outside its points."""
-    if instant <= points[0][0]:
-        return points[0][1]
-    for (start, low), (stop, high) in zip(points, points[1:]):
-        if instant <= stop:
-            return high if stop == start else low + (high - low) * (instant - start) / (stop - start)
-    return points[-1][1]
-
-
-def pulses(periods, rise, fall, skip=()):
-    """Return the points of a 0 V to VDD phase high from rise to fall of every period, with 0.1 ns edges."""
-    points = [(0.0, 0.0)]
-    for period in range(periods):
-        if period in skip:
-            continue
-        start = period * 100 * NS
-        points += [(start + rise, 0.0), (start + rise + 0.1 * NS, VDD),
-                   (start + fall, VDD), (start + fall + 0.1 * NS, 0.0)]
-    return points
-
-
-def steps(values, at, edge):
-    """Return the points of a signal that takes each period's value at the given time of the period before."""
-    points = [(0.0, values[0])]
-    for period in range(1, len(values)):
-        start = (period - 1) * 100 * NS + at
-        points += [(start, values[period - 1]), (start + edge, values[period])]
-    return points
-
-
-def write_waveforms(path, names, signals, stop):
-    """Write signals in the form of ngspice wrdata with a header, on an uneven time grid."""
-    grid = {0.0, stop}
-    for points in signals.values():
-        grid.update(instant for instant, _ in points if instant <= stop)
-    step = 0.0
-    while step < stop:
-        grid.add(step)
-        step += 7.3 * NS
-    lines = ["".join(f" {name:<15}" for name in names)]
-    for instant in sorted(grid):
-        row = [instant] + [level(signals[name], instant) for name in names[1:]]
-        lines.append("".join(f" {value: .8e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # Settle data: each period is (vin, UP, DN, output error in LSB)

@@ -1,0 +1,128 @@
+The Nicollini hold
+==================
+
+Hold bench
+----------
+
+The ``hold`` bench (``benches/hold.sp`` with ``benches/hold_post.py``)
+places the hold behind the pipeline's stage 8, so that the hold samples a
+real stage output and stage 8 carries the hold's CS (about 212 fF per side)
+as its real load. Stage 8 is a ``dac_stage`` driven as an even stage from an
+ideal input and code, on a VDD source of its own with its own 10 uA IBIAS.
+The hold (``XDUT``) has a separate VDD source, which also carries its IBIAS,
+and each of its outputs drives 1 pF to ground.
+
+The phases are those of the settle bench, at 10 MHz with CLK rising at 0 ns.
+Stage 8 samples while CLK is low and redistributes on the delayed phase 1,
+and the hold samples stage 8's output during that redistribution.
+
+========================= ====== ====== ======================== ================
+phase                     rises  falls  hold pin                 stage 8 pin
+========================= ====== ====== ======================== ================
+early phase 1             1 ns   49 ns  PS                       none
+delayed phase 1           2 ns   50 ns  PSD                      PRD
+early phase 2             51 ns  99 ns  PT                       PS
+delayed phase 2           52 ns  100 ns PTD                      PSD
+========================= ====== ====== ======================== ================
+
+Stage 8's input and code change at 25 ns into each period, while it
+redistributes. They are then steady through its whole sampling phase, and
+the code is held until PSD falls at 100 ns, as the stage requires. The step
+also comes 24 ns before the hold's top plates open at 49 ns, so anything
+that it couples through the open input switches has settled by then.
+
+Four warm-up periods are followed by ten measured periods. Stage 8 gives the
+hold the following inputs, which include both full-scale values and zero,
+full-scale steps of both signs and mid-scale values. Period n is the one in
+which the hold samples during phase 1, and stage 8 took its input and code in
+period n - 2.
+
+====== ================== ===== ==============
+period stage 8 input (V)  D     V(in) (V)
+====== ================== ===== ==============
+5      +0.8               +1    +0.8
+6      -0.8               -1    -0.8
+7      +0.8               +1    +0.8
+8      +0.8               -1    0
+9      0                  +1    +0.4
+10     -0.8               -1    -0.8
+11     -0.8               +1    0
+12     0                  -1    -0.4
+13     0                  0     0
+14     +0.4               +1    +0.6
+====== ================== ===== ==============
+
+The deck writes ``hold.dat``, and ``benches/hold_post.py`` reads it. For
+every measured period, V(in) is stage 8's differential output at the
+instant the hold's PS falls through 50 %, where the hold's top plates open.
+The hold's differential output is read twice against it, 0.1 ns before PTD
+falls through 90 % at the end of the transfer phase, and 0.1 ns before PSD
+falls through 90 % at the end of the next sampling phase, while CA alone
+holds the output. ``error_lsb`` is the largest of these differences in LSB
+of 6.25 mV. Stage 8's own error is read as the settle bench reads its stage,
+with its output 0.1 ns before PRD falls against (V(in8) + D Vref)/2 taken
+where its PSD fell.
+
+The script also checks that the sampled inputs came within 2 LSB of
++0.8 V, of -0.8 V and of 0 V. If any of them is missing, it prints
+``error_lsb = 99`` with a line that names the missing level. A stage 8 on
+the odd phases would sample with its reset switch closed exactly while the
+hold samples, and the hold would then copy zero every period with a small
+error, so without this check such a bench would pass.
+
+The script writes a table of every measured period to its log, with the
+sampled V(in), both readings and their errors, and a table of stage 8's
+periods as the settle bench lists them. It exits non-zero with a message
+when the data file is missing or unreadable, when a column is missing or a
+value is not a number, when a sampling phase has no transfer phase after
+it, or when fewer than eight periods were measured.
+
+===================== ========================================================
+figure                description
+===================== ========================================================
+``error_lsb``         largest \|V(out) - V(in)\| over both readings of every
+                      measured period, in LSB, or 99 when the inputs miss a
+                      level
+``worst_period``      the period that holds it
+``stage8_error_lsb``  stage 8's largest settling error under the hold's load,
+                      in LSB
+``supply_ua``         mean current of the hold's own VDD source from 400 ns to
+                      1400 ns, its IBIAS included
+``supply_avg``        the same mean in A with the simulator's sign, as the
+                      deck's measure prints it
+===================== ========================================================
+
+The ``hold_error`` row requires ``hold.error_lsb`` to be at most 0.5 LSB at
+every corner. You run the bench on the schematic with ``signoff sim
+signoff/dac.toml hold --schematic`` and add ``--corner tt`` to run one
+corner. The figures below come from ``signoff sim signoff/dac.toml hold
+--schematic --corner tt,ss_hot,ff_cold`` and the same command with
+``--corner sf,fs``, run on 2026-12-21. The hold has no layout yet, so there
+are no extracted figures.
+
+=========== ============= ================ ==================== =============
+corner      ``error_lsb`` ``worst_period`` ``stage8_error_lsb`` ``supply_ua``
+=========== ============= ================ ==================== =============
+tt          0.289         7                0.017                409.8
+ss_hot      0.293         7                0.019                414.3
+ff_cold     0.319         7                0.045                402.9
+sf          0.327         5                0.015                411.2
+fs          0.262         7                0.022                408.4
+=========== ============= ================ ==================== =============
+
+In the period tables of the tt and sf runs, the error grows with the output
+level, from below 0.5 mV at zero to 1.6 mV to 2.0 mV at full scale. In every
+period with a nonzero input, the output at the end of the next sampling
+phase is nearer to V(in) than at the end of the transfer phase. At full
+scale, V(in) at the PS edge stood 0.17 mV to 0.25 mV further from zero than
+stage 8's own output about 0.8 ns later, at the end of its redistribution.
+
+``tests/test_hold_post.py`` checks the script on written waveforms, and
+``tests/test_hold_bench.py`` runs the bench at tt on the schematic netlists
+in ``build/spice``. In a copy of the hold with CB left out
+(``tests/cases/dac_hold_no_cb.spice``), the output must follow
+V(n) = (CA V(n-1) + CS V(in))/(CA + CS) within 0.5 LSB in every period, and
+with CB in place the same formula must miss the design by more than 5 LSB.
+A CB on the wrong output would fail one of the two. Two more copies must
+read worse than the design: one with stage 8 on the odd phases, which must
+print 99, and one with the four summing-node switches on PTD instead of PT.
