@@ -150,7 +150,7 @@ The switches are sized from tables of on-resistance against the voltage they pas
 
 ## The hold stage
 
-`dac_hold` (`akims/blocks/hold.py`, layout in `akims/blocks/hold_layout.py`) closes the pipeline with Nicollini's sample-and-hold. It places one `cap_array_hold`, one `ota_hold`, twelve of the stage's switch cells and two inverters. CA stays between each summing node and its own output, CS (two units) samples the input against VCMI while PS and PSD are high, and CB sits between VCMI and the opposite output. While PT and PTD are high, CS and CB join the summing node, CS to its own output and CB to the opposite one, so the output copies the input and stays valid in both phases. The summing-node switches open on PT and CS's bottom-plate switch on PTD. The hold abuts the last stage of a pipeline row, its inputs on the tracks of the stage's outputs. `doc/hold.rst` gives the circuit, the layout and the bench.
+`dac_hold` (`akims/blocks/hold.py`, layout in `akims/blocks/hold_layout.py`) closes the pipeline with Nicollini's sample-and-hold. It places one `cap_array_hold`, one `ota_hold`, twelve of the stage's switch cells and two inverters. CA stays between each summing node and its own output, CS (two units) samples the input against VCMI while PS and PSD are high, and CB sits between VCMI and the opposite output. While PT and PTD are high, CS and CB join the summing node, CS to its own output and CB to the opposite one, so the output copies the input and stays valid in both phases. The summing-node switches open on PT and CS's bottom-plate switch on PTD. The hold abuts the last stage of a pipeline row, its inputs on the tracks of the stage's outputs. Its bench, `hold` (`benches/hold.sp` with `benches/hold_post.py`), drives the hold from a `dac_stage` run as stage 8 on the even phases, loads each output with 1 pF and prints `error_lsb` (the largest difference between the output and the sampled input, at the end of the transfer and of the following sampling phase), `stage8_error_lsb` and `supply_ua`. It prints 99 when the sampled inputs miss a full-scale or zero level of its pattern. `doc/hold.rst` gives the circuit, the layout and the bench.
 
 | port | direction | description |
 |---|---|---|
