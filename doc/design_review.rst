@@ -137,9 +137,15 @@ at the end of a ``make test`` run, which prints that list.
        (build step 5, first half), ``.ci/run`` on a clean clone of commit
        6024cc2 took 11 min 15 s, of which ``make test`` took 674 s, pytest
        368 s (209 tests) and the ``spec`` check of ``signoff run`` 243 s.
-       No transistor-level pipeline runs yet. The times will be recorded
-       again with the stage layout and at build step 7, clock, bias and
-       pipeline, where one period of the extracted pipeline is timed. No row of ``signoff/pending`` names the CI time. The
+       With the stage drawn and its benches run on the extracted netlist
+       (build step 5, second half), ``.ci/run`` on a clean clone of commit
+       925f34c, with an empty HOME on this 8-core machine, took 25 min 39 s
+       in all, of which ``make test`` took 1,538 s, pytest 261 s (363
+       tests) and the ``spec`` check of ``signoff run`` 1,179 s, most of it
+       the extracted ``settle`` and ``startup`` runs. No transistor-level
+       pipeline runs yet. The times will be recorded again at build step 7,
+       clock, bias and pipeline, where one period of the extracted pipeline
+       is timed. No row of ``signoff/pending`` names the CI time. The
        pipeline runs that it bounds stay open as
        ``unbuilt:cell:dac_pipeline`` and ``dac:spec:model_agreement``.
    * - 7, sixteen sites for eight units and a ring
