@@ -3,9 +3,9 @@
 from dataclasses import dataclass, field
 
 from akims import tech
-from akims.layout import mos, ring
+from akims.layout import mos
 from akims.layout.shapes import cuts
-from akims.placement.mos_rows import MosRules, column_nets, place_row, tie_dummy, unit_geometry
+from akims.placement.mos_rows import MosRules, column_nets, draw_rings, place_row, tie_dummy, unit_geometry
 from akims.tiler import PatternError
 
 HOLE = "hole"
@@ -676,15 +676,7 @@ def draw_bands(cell, plan, supplies):
             cell.add_shape("licon", box, net)
 
     # Draw the rings
-    for kind, outer in rings.items():
-        if outer is None:
-            continue
-        net = next((name for name, ring_kind in supplies.items() if ring_kind == kind), None)
-        if net is None:
-            raise PatternError(f"no supply is named for the {kind} ring")
-        draw = ring.ptap_ring if kind == "ptap" else ring.ntap_ring
-        for layer, box in draw(outer, rules.ring_width):
-            cell.add_shape(layer, box, net)
+    draw_rings(cell, rings, supplies, rules.ring_width)
 
 
 def label_ports(cell, plan, ports, supplies, down=()):

@@ -313,6 +313,11 @@ def draw_rows(cell, plan, supplies):
             cell.add_shape("licon", cut, net)
 
     # Draw the rings
+    draw_rings(cell, rings, supplies, rules.ring_width)
+
+
+def draw_rings(cell, rings, supplies, width):
+    """Draw each ring of kind ptap or ntap on the supply that the supplies name for it."""
     for kind, outer in rings.items():
         if outer is None:
             continue
@@ -320,7 +325,7 @@ def draw_rows(cell, plan, supplies):
         if net is None:
             raise PatternError(f"no supply is named for the {kind} ring")
         draw = ring.ptap_ring if kind == "ptap" else ring.ntap_ring
-        for layer, box in draw(outer, rules.ring_width):
+        for layer, box in draw(outer, width):
             cell.add_shape(layer, box, net)
 
 
