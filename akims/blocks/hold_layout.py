@@ -30,6 +30,12 @@ MIRRORED = {"STOPP": "STOPN", "SSUMP": "SSUMN", "SFBP": "SFBN", "SBIASP": "SBIAS
 TOP_PLATES = {"SUMP": ("CSPT", "CBPT"), "SUMN": ("CSNT", "CBNT")}
 SUMMING = {"SUMP", "SUMN"}
 CLOCKS = {"PS", "PSD", "PT", "PTD", "PSDB", "PTDB"}
+TOPS = ({"CSPT", "CBPT"}, {"CSNT", "CBNT"})
+# Nets that each top plate keeps off: every output and input, but for CB's own bottom plate
+KEPT_OFF = {"CSPT": {"OUTP", "OUTN", "INP", "INN"}, "CSNT": {"OUTP", "OUTN", "INP", "INN"},
+            "CBPT": {"OUTP", "INP", "INN"}, "CBNT": {"OUTN", "INP", "INN"}}
+KEEP_TOPS = 1000
+OUTPUT_STEP = 500           # an output strap's rise, from the array's edge
 KEEP_OFF = stage_layout.KEEP_OFF
 
 # Nets at the hold's left edge, where the last stage's right edge abuts, and its own outputs
@@ -109,6 +115,15 @@ def route(cell, places):
         wiring.block(part, instances[name].nets)
     wiring.keep_apart(SUMMING, CLOCKS, KEEP_OFF)
 
+    # Keep each half's top-plate wiring well off the outputs and the inputs
+    # A top plate of CS that couples to an output carries that output's old level into the transfer, as
+    # an unmatched CA would: 3.2 fF from CSPT to OUTP read 3.3 LSB to 4.2 LSB of error after extraction.
+    for top, others in KEPT_OFF.items():
+        wiring.keep_apart({top}, others, KEEP_TOPS, routed_only=True)
+
+    # Keep the supplies' and references' columns from running beside a summing node on one side only
+    wiring.keep_apart(SUMMING, {"VDD", "VSS", "IBIAS"}, KEEP_OFF, routed_only=True)
+
     # Draw the outer p-tap ring, its bottom level with the stage's
     _, bottom = stage_edge()
     boxes = [part.outline() for part in parts.values()]
@@ -135,7 +150,7 @@ class HoldRouter(stage_layout.Router):
         self.channel = (outer[1] + RING_WIDTH + RING_GAP // 2, parts["CAP"].outline()[1])
 
     def run(self):
-        self.columns, self.joined = {}, set()
+        self.columns, self.joined, self.rises = {}, set(), {}
         self.plan_channel()
         self.join_array()
 
@@ -155,6 +170,15 @@ class HoldRouter(stage_layout.Router):
             self.join_channel(net)
         self.join_top()
 
+    def drop_around(self, name, port, net, y_to, side):
+        """Take the OTA's output along its own detour, which also joins the rises from both straps."""
+        self.detour = self.detours[net]
+        x = super().drop_around(name, port, net, y_to, side)
+        first = self.rises.get(net, [])
+        self.wiring.add("met4", (min(first + [x]) - PAD // 2, self.detour - TRACK // 2,
+                                 max(first + [x]) + PAD // 2, self.detour + TRACK // 2), net)
+        return x
+
     def plan_channel(self):
         heights, _ = stage_edge()
         skip = set(TOP_PLATES) | {net for plates in TOP_PLATES.values() for net in plates} | \
@@ -173,7 +197,7 @@ class HoldRouter(stage_layout.Router):
         # Take the stage's heights for the nets that abut it, and pack the rest under them
         self.tracks = {net: heights[net] for net in FROM_STAGE.values()}
         self.summing = {net: heights["VCMI"] - PITCH for net in TOP_PLATES}
-        self.detour = heights["VCM"] + PITCH
+        self.detours = {"OUTP": heights["VCM"] + PITCH, "OUTN": heights["VCM"] + 2 * PITCH}
         lowest = min(heights[net] for net in ("VSS", "VDD", "INP", "INN")) - PITCH
         rest = [(net, low - PITCH, high + PITCH) for net, (low, high) in spans.items() if net not in self.tracks]
         packed, count = pack_tracks(rest, PITCH, 0)
@@ -208,36 +232,77 @@ class HoldRouter(stage_layout.Router):
         """Run each strap of the array to its switches, and each summing node up a corridor to the OTA."""
         array = self.parts["CAP"]
         nets = self.instances["CAP"].nets
+        straps = []
         for side, summing in ((-1, "SUMP"), (1, "SUMN")):
             edge = array.outline()[0 if side < 0 else 2]
-            ends = [(port, layer) for port in nets if port != "VSS"
-                    for layer in ("met2", "met4") if array.metal(port, layer)
-                    and (min(box[0] for box in array.metal(port, layer)) == edge if side < 0
-                         else max(box[2] for box in array.metal(port, layer)) == edge)]
-            for port, layer in ends:
-                net = nets[port]
-                end, y = self.strap_end(array, port, layer, side)
-                if layer == "met2":
-                    # Stretch the met3 landing of the stack to the layer's least area
-                    self.wiring.add("met2", (end - PAD // 2, y - TRACK // 2, end + PAD // 2, y + TRACK // 2), net)
-                    self.wiring.stack(end, y, net, "met2", "met4")
-                    self.wiring.add("met3", (end - PAD // 2, y - PITCH // 2, end + PAD // 2, y + PITCH // 2), net)
-                if net == summing:
-                    self.join_summing(net, end, y, edge, side)
+            for port in nets:
+                for layer in ("met2", "met4"):
+                    boxes = array.metal(port, layer) if port != "VSS" else []
+                    if boxes and (min(box[0] for box in boxes) == edge if side < 0
+                                  else max(box[2] for box in boxes) == edge):
+                        straps.append((side, summing, edge, port, layer))
+
+        # Land on every strap end before any wire runs past them
+        ends = {}
+        for side, summing, edge, port, layer in straps:
+            net = nets[port]
+            end, y = self.strap_end(array, port, layer, side)
+            ends[(side, port)] = (end, y)
+            if layer == "met2":
+                # Stretch the met3 landing of the stack to the layer's least area
+                self.wiring.add("met2", (end - PAD // 2, y - TRACK // 2, end + PAD // 2, y + TRACK // 2), net)
+                self.wiring.stack(end, y, net, "met2", "met4")
+                self.wiring.add("met3", (end - PAD // 2, y - PITCH // 2, end + PAD // 2, y + PITCH // 2), net)
+
+        # Count the landings as part of the array's straps, whose lanes sit closer than the keep-apart distance
+        self.wiring.fixed = {layer: len(shapes) for layer, shapes in self.wiring.taken.items()}
+
+        # Run each strap to its switches, the summing nodes first
+        straps.sort(key=lambda item: nets[item[3]] != item[1])
+        for side, summing, edge, port, layer in straps:
+            net = nets[port]
+            end, y = ends[(side, port)]
+            if net == summing:
+                self.join_summing(net, end, y, edge, side)
+                continue
+            # The outputs reach their switches through the channel, so no output runs over the top-plate switches
+            users = [(name, user) for name, user in self.ports[net] if name not in ("CAP", "OTA")
+                     and (self.parts[name].outline()[0] < edge) == (side < 0) and net not in ("OUTP", "OUTN")]
+            xs = [end]
+            for name, user in users:
+                self.joined.add((name, user))
+                x = self.drop(name, user, net, y)
+                self.wiring.via("via3", x, y, net)
+                xs.append(x)
+            if net in ("OUTP", "OUTN"):
+                # Take an output strap beside the array away from the top plates' straps: up to the output's
+                # detour under the OTA from above them, down to its channel track from below them
+                x = snap(edge + side * OUTPUT_STEP)
+                tops = [ends[(side, other)][1] for other in nets if nets[other] in TOPS[side > 0] | {summing}
+                        and (side, other) in ends]
+                self.wiring.via("via3", x, y, net)
+                xs.append(x)
+                if y < max(tops):
+                    level = self.tracks[net]
+                    self.wiring.add("met3", (x - TRACK // 2, level - TRACK // 2, x + TRACK // 2, y + TRACK // 2), net)
+                    self.columns.setdefault(net, []).append(x)
+                    self.wiring.add("met4", (min(xs) - PAD // 2, y - TRACK // 2, max(xs) + PAD // 2, y + TRACK // 2), net)
                     continue
-                users = [(name, user) for name, user in self.ports[net] if name not in ("CAP", "OTA")
-                         and (self.parts[name].outline()[0] < edge) == (side < 0)]
-                xs = [end]
-                for name, user in users:
-                    self.joined.add((name, user))
-                    x = self.drop(name, user, net, y)
-                    self.wiring.via("via3", x, y, net)
-                    xs.append(x)
-                if net in ("OUTP", "OUTN"):
-                    # Take an output strap down to the channel, where the output's track joins both halves
-                    x = self.column_out(net, end, y, side)
-                    xs.append(x)
-                self.wiring.add("met4", (min(xs) - PAD // 2, y - TRACK // 2, max(xs) + PAD // 2, y + TRACK // 2), net)
+
+                # Step out past the summing node's corridor before rising, so the output never runs beside it
+                step = y + PITCH
+                outside = snap(edge + side * (stage_layout.SUMMING_OFFSET + KEEP_OFF + PITCH))
+                level = self.detours[net]
+                self.wiring.add("met3", (x - TRACK // 2, y - TRACK // 2, x + TRACK // 2, step + TRACK // 2), net)
+                self.wiring.via("via3", x, step, net)
+                self.wiring.add("met4", (min(x, outside) - PAD // 2, step - TRACK // 2, max(x, outside) + PAD // 2,
+                                         step + TRACK // 2), net)
+                self.wiring.via("via3", outside, step, net)
+                self.wiring.add("met3", (outside - TRACK // 2, step - TRACK // 2, outside + TRACK // 2,
+                                         level + TRACK // 2), net)
+                self.wiring.via("via3", outside, level, net)
+                self.rises.setdefault(net, []).append(outside)
+            self.wiring.add("met4", (min(xs) - PAD // 2, y - TRACK // 2, max(xs) + PAD // 2, y + TRACK // 2), net)
 
     def column_out(self, net, end, y, side):
         """Run met3 from a strap's bus down to the output's channel track, just outside the corridor."""
@@ -245,7 +310,8 @@ class HoldRouter(stage_layout.Router):
         y_to = self.tracks[net]
         for x in range(start, start + side * 40000, side * 100):
             column = (x - TRACK // 2, y_to - TRACK // 2, x + TRACK // 2, y + TRACK // 2)
-            if self.wiring.free("met3", column, net):
+            bus = (min(end, x) - PAD // 2, y - TRACK // 2, max(end, x) + PAD // 2, y + TRACK // 2)
+            if self.wiring.free("met3", column, net) and self.wiring.free("met4", bus, net):
                 self.wiring.via("via3", x, y, net)
                 self.wiring.add("met3", column, net)
                 self.columns.setdefault(net, []).append(x)

@@ -117,26 +117,31 @@ class Wiring:
     cell: object
     taken: dict = field(default_factory=lambda: {layer: [] for layer in ROUTING})
     apart: list = field(default_factory=list)
+    fixed: dict = field(default_factory=dict)
 
-    def keep_apart(self, first, second, distance):
-        self.apart.append((set(first), set(second), distance))
+    def keep_apart(self, first, second, distance, routed_only=False):
+        """Keep two groups of nets apart on every routing layer; with routed_only, only the wires drawn here."""
+        self.apart.append((set(first), set(second), distance, routed_only))
 
     def crowds(self, box, net):
         """Return a shape of a group kept apart from the net's group that lies nearer than their distance."""
-        for first, second, distance in self.apart:
+        for first, second, distance, routed_only in self.apart:
             others = second if net in first else first if net in second else None
             if others is None:
                 continue
             for layer in ROUTING:
-                for other, owner in self.taken[layer]:
+                for index, (other, owner) in enumerate(self.taken[layer]):
+                    if routed_only and index < self.fixed.get(layer, 0):
+                        continue
                     if owner in others and gap(box, other) < distance:
                         return other, owner
         return None
 
     def block(self, placed, nets):
-        """Take the routing metal of a placed instance as obstacles."""
+        """Take the routing metal of a placed instance as obstacles, ahead of every wire drawn here."""
         for layer, box, net in placed.shapes(nets, ROUTING):
             self.taken[layer].append((box, net))
+        self.fixed = {layer: len(shapes) for layer, shapes in self.taken.items()}
 
     def clash(self, layer, box, net):
         """Return a shape too near the box: of another net within spacing, or of the same net in a notch.
