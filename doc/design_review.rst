@@ -11,8 +11,9 @@ plan and the specification, in which nothing was simulated. The AKIMS
 architecture carries the fix for each of findings 1 to 30, and this table
 carries the rule for each of R1 to R3.
 
-The project is in build step 5 of the AKIMS architecture (section Build
-order), with the stage drawn and signed off in DRC, LVS and extraction. It contains
+The project is in build step 6 of the AKIMS architecture (section Build
+order), with the stage and the hold drawn and signed off in DRC, LVS and
+extraction. It contains
 the circuit model, the netlister, the layout writer, the tiler with MIM and
 MOS patterns, the MIM unit arrays ``cap_array`` and ``cap_array_hold``, the
 MOS device, the transmission gate ``tgate``, the driverless ``switch``, the
@@ -21,7 +22,8 @@ tap rings, the closed guard-ring rule, the gm/Id tables, the OTA sizing
 script, the switch on-resistance tables, ``ota_fc`` and ``ota_hold`` with
 their CMFB on the current sinks, drawn and extracted with their benches, and
 the drawn ``dac_stage`` with its ``settle``, ``startup``, ``loopgain`` and
-``balance`` benches and the ``psrr_stage`` study. For a finding that no part
+``balance`` benches and the ``psrr_stage`` study, and the drawn ``dac_hold``
+with its ``hold`` bench. For a finding that no part
 built so far covers, the
 table names the build step that will cover it and the row of
 ``signoff/pending`` that keeps it open until then. You can see the open rows
@@ -117,9 +119,15 @@ at the end of a ``make test`` run, which prints that list.
      - ``ota_hold`` is sized for 1 pF and 0.58 and drawn. It slews 0.8 V
        in 12.2 ns to 12.5 ns and crosses over at 71.4 MHz or more in its
        loop on the schematic (63.4 MHz at ``ss_hot`` after extraction),
-       with about 415 uA, in the runs of the OTA report. Build step 6, hold,
-       will check the ``hold_error`` row at every corner. Open as
-       ``unbuilt:cell:dac_hold`` and ``dac:spec:hold_error``.
+       with about 415 uA, in the runs of the OTA report. In the hold the
+       transfer-phase factor is about 0.39, where the extracted ``ota_hold``
+       crosses over at 43.2 MHz at ``ss_hot`` (``python3 -m akims.sizing.ota
+       ota_hold --extracted build/extracted --beta 0.39``, 2026-12-21), and
+       the ``hold`` bench draws 403 uA to 418 uA. On the schematic the hold
+       meets ``hold_error`` at every corner (0.26 LSB to 0.33 LSB); on the
+       extracted layout it reads 2.19 LSB to 2.54 LSB, from a kick at the
+       early transfer edge, not from slewing or settling (hold report).
+       Open as ``dac:spec:hold_error``.
    * - 6, CI time budget unproven
      - The sign and phase faults re-extract the pipeline and rerun five
        transistor-level corners at about 9.5 min per corner for 45 periods,
@@ -326,8 +334,12 @@ at the end of a ``make test`` run, which prints that list.
      - The CS and CB summing-node switches open on the early transfer
        phase, and a copy with every switch on the delayed phase must read
        a larger error.
-     - Build step 6, hold. Open as ``unbuilt:cell:dac_hold`` and
-       ``dac:spec:hold_error``.
+     - ``dac_hold`` opens SSUMP, SSUMN, SCBP and SCBN on PT and the CS
+       bottom-plate switches SFBP and SFBN on PTD, which
+       ``tests/test_hold.py`` checks in the netlist. In
+       ``tests/test_hold_bench.py`` a copy with the four summing-node
+       switches on PTD read 1.86 LSB at tt on the schematic, against
+       0.29 LSB for the design (run of 2026-12-21).
    * - 21, one CMFB phase mapping fails start-up after extraction
      - The extracted ``ota_fc`` has 0.88 fF from P1B to CMC. In the
        review's run, clocked with its own CMFB, its output common mode sat
@@ -362,7 +374,12 @@ at the end of a ``make test`` run, which prints that list.
      - Stage 8 is driven as an even stage, the bench fails unless the
        sampled inputs reach every full-scale and zero value of the
        pattern, and a copy driven as an odd stage must fail.
-     - Build step 6, hold. Open as ``dac:spec:hold_error``.
+     - The ``hold`` bench drives stage 8 as an even stage and prints
+       ``error_lsb = 99`` unless the sampled inputs come within 2 LSB of
+       +0.8 V, -0.8 V and 0 V. In ``tests/test_hold_bench.py`` a copy with
+       stage 8 on the odd phases sampled within 9 uV of zero every period
+       and printed 99, and ``tests/test_hold_post.py`` checks the limit
+       just either side (2.01 LSB and 1.99 LSB), in runs of 2026-12-21.
    * - 23, transmission gates nearly off at ss, -40 °C, 1.62 V
      - In the review's runs a 2 um and 4 um gate measured about 360 kOhm at
        0.9 V there, the two feedback switches of one half put a pole near

@@ -99,10 +99,16 @@ IBIAS leaves at the top edge and the outputs leave at the right edge.
 Each summing node runs from CA's strap up a corridor beside the array to
 the OTA's input, with the two summing-node switches reached across from
 the corridor, and the wiring keeps it at least 1 um from every phase line
-on every routing layer (1.71 um at the nearest in this version,
-``tests/test_hold_layout.py``). The output's two straps (CA's bottom plate
-on its own side and CB's on the other) meet on a channel track under the
-array. The hold measures 170.9 um by 159.6 um inside its outer ring,
+on every routing layer (2.13 um at the nearest in this version,
+``tests/test_hold_layout.py``) and from the supply columns. The wiring of
+CS's and CB's top plates keeps 1 um from both outputs and both inputs (CB's
+own bottom plate, the opposite output, aside). Each output has two straps,
+CA's bottom plate on its own side and CB's on the other. The strap that
+lies above the top plates' straps (OUTP on the left, from CA) steps out past
+the summing corridor and rises to a detour track under the OTA, where the
+OTA's output joins it, and the strap below them (OUTN on the left, from CB)
+drops to its channel track, where the output switches and the output pin
+join it. The hold measures 170.9 um by 159.6 um inside its outer ring,
 27,267 um², of which ``ota_hold`` takes 14,317 um² and the array
 2,598 um². It passes DRC, LVS and the guard-ring rule in ``signoff`` and
 ``make check-rings``.
@@ -218,7 +224,52 @@ sf          0.327         5                0.015                411.2
 fs          0.262         7                0.022                408.4
 =========== ============= ================ ==================== =============
 
-In the period tables of the tt and sf runs, the error grows with the output
+Extracted, the hold misses the row. The table gives the schematic figures
+above beside those of ``signoff sim signoff/dac.toml hold --corner
+tt,ss_hot,ff_cold`` and ``--corner sf,fs`` on the extracted hold and stage
+8, run on 2026-12-21 on the layout of this version.
+
+=========== ============= ============= ==================== ==================== ============= =============
+corner      ``error_lsb``               ``stage8_error_lsb``                      ``supply_ua``
+----------- --------------------------- ----------------------------------------- ---------------------------
+\           schematic     extracted     schematic            extracted            schematic     extracted
+=========== ============= ============= ==================== ==================== ============= =============
+tt          0.289         2.322         0.017                0.033                409.8         414.5
+ss_hot      0.293         2.191         0.019                0.024                414.3         418.3
+ff_cold     0.319         2.537         0.045                0.053                402.9         408.4
+sf          0.327         2.367         0.015                0.039                411.2         413.2
+fs          0.262         2.307         0.022                0.033                408.4         415.6
+=========== ============= ============= ==================== ==================== ============= =============
+
+Stage 8 settles to 0.053 LSB or better under the hold's load, against
+0.087 LSB to 0.113 LSB in the ``settle`` bench, where it drives a whole
+stage on the opposite phases, so the hold's CS is the lighter load. The
+hold's own error is set by its layout. Three layouts were run at tt,
+``ss_hot`` and ``ff_cold`` (and this version at all five corners), with
+the coupling read from the extracted netlist.
+
+=============================================================== =================== ================================
+layout                                                          ``error_lsb``       largest coupling found
+=============================================================== =================== ================================
+outputs joined to their switches over the top-plate switches    3.25 to 4.24        3.2 fF from CSPT to OUTP
+top-plate wiring 1 um off the outputs and inputs                2.22 to 2.85        a VDD column beside SUMP only
+supplies 1 um off the summing nodes, outputs stepped out        2.19 to 2.54        \
+=============================================================== =================== ================================
+
+A coupling from CS's top plate to an output carries that output's old
+level into the transfer, as a CA without its CB would, so the first layout
+read a lag of about 1.5 % of each step. In this version the output at the
+end of transfer is within 0.1 LSB of the input at positive full scale and
+misses it by about 14 mV at negative full scale. The reading sits 0.1 ns
+before PTD falls and so 0.9 ns after PT has opened the summing-node
+switches, and the output carries a kick of about 7 mV from that edge,
+which the loop through CA alone then moves back by 5 mV to 11 mV during
+the next sampling phase (the held readings lie within 0.75 LSB at tt). The
+kick is not seen on the schematic, so it comes from a coupling of the
+layout that depends on the output's sign and that was not found in these
+runs. The row stays open in ``signoff/pending`` with these figures.
+
+On the schematic, in the period tables of the tt and sf runs, the error grows with the output
 level, from below 0.5 mV at zero to 1.6 mV to 2.0 mV at full scale. In every
 period with a nonzero input, the output at the end of the next sampling
 phase is nearer to V(in) than at the end of the transfer phase. At full
