@@ -1,5 +1,6 @@
 # Non-overlapping clock generator
 
+from akims.blocks import clock_layout
 from akims.circuit import Cell
 from akims.primitives.gates import inv, nor2
 
@@ -57,10 +58,14 @@ def instances():
 def dac_clock(name="dac_clock"):
     """Build the two-phase generator: a NOR latch on CLK, delay lines and drivers for P1, P2, P1D and P2D."""
     cell = Cell(name, PORTS, role="clock")
-    cells = {}
+    cells, found = {}, []
     for instance, role, inputs, output in instances():
         part = cells.setdefault(role, gate(role))
         nets = dict(zip(("A", "B"), inputs))
         nets.update({"Y": output, "VDD": "VDD", "VSS": "VSS"})
-        cell.add_instance(instance, part, nets)
+        found.append((instance, part, nets))
+    places = clock_layout.place(found, clock_layout.track_count(found) + 1)
+    for instance, part, nets in found:
+        cell.add_instance(instance, part, nets, origin=places[instance][0])
+    clock_layout.route(cell)
     return cell
