@@ -14,7 +14,7 @@ OUTPUTS = ["P1", "P1D", "P2", "P2D"]
 
 def rows(names):
     """Split the gates into a row for each phase, the input inverter with phase 1."""
-    first = [name for name in names if name == "ICLK" or name.endswith("1") or "1_" in name]
+    first = [name for name in names if name == "ICLK" or next(char for char in name if char.isdigit()) == "1"]
     second = [name for name in names if name not in first]
     return first, second
 
