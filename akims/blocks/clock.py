@@ -10,7 +10,7 @@ PORTS = ["CLK", "P1", "P2", "P1D", "P2D", "VDD", "VSS"]
 GATES = {
     "clk_inv": (inv, 1.0, 2.0, 0.15),
     "clk_nor": (nor2, 1.0, 4.0, 0.15),
-    "clk_delay": (inv, 0.42, 0.84, 0.9),
+    "clk_delay": (inv, 0.42, 0.84, 0.45),
     "clk_stage": (inv, 2.0, 4.0, 0.15),
     "clk_driver": (inv, 16.0, 32.0, 0.15),
 }

@@ -23,8 +23,8 @@ XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8
 .ends clk_driver
 
 .subckt clk_delay A Y VDD VSS
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 nf=1
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 nf=1
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 nf=1
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 nf=1
 .ends clk_delay
 
 .subckt dac_clock CLK P1 P2 P1D P2D VDD VSS
