@@ -46,6 +46,7 @@ The sizing script uses the standard library only. numpy, which the behavioural m
 | `inv`, `nand2`, `nor2` | logic gates at L 0.15 um (inverter 1 um and 2 um, NAND nfets 2 um in series and pfets 2 um, NOR nfets 1 um and pfets 4 um in series) | A, (B,) Y, VDD, VSS |
 | `sw_top`, `sw_in`, `sw_refp`, `sw_refn`, `sw_refm`, `sw_fb`, `sw_reset` | the stage's switches, sized copies of `switch` (see the stage section) | as `switch` |
 | `inv_code`, `nor2_code`, `nand2_code`, `inv_select`, `inv_clock`, `inv_feedback` | the stage's gates, sized copies of `inv`, `nor2` and `nand2` | as the gate |
+| `dac_clock` | the non-overlapping clock generator, drawn from its own gates placed as instances (see below) | see the clock port table |
 | `dac_hold` | the Nicollini hold that closes the pipeline, drawn from `cap_array_hold`, `ota_hold`, twelve switches and two inverters placed as instances (see below) | see the hold port table |
 | `dac_stage` | the differential 2-C stage, drawn from `cap_array`, `ota_fc`, fifteen switches and thirteen gates placed as instances (see below) | see the stage port table |
 
@@ -160,6 +161,17 @@ The switches are sized from tables of on-resistance against the voltage they pas
 | PT, PTD | in | early and delayed transfer phase (P2 and P2D) |
 | VCMI, VCM | in | 0.24 V and 0.9 V |
 | IBIAS | in | 10 uA into the pin |
+| VDD, VSS | supply | |
+
+## Clock generator
+
+`dac_clock` (`akims/blocks/clock.py`, layout in `akims/blocks/clock_layout.py`) makes the pipeline's four clock lines from one 10 MHz input CLK, phase 1 while CLK is high. A NOR latch on CLK keeps the early phases from overlapping by the delay of a line of four 0.45 um inverters, and each delayed phase is tapped halfway down that line. Each line has its own driver (16 um and 32 um). Its bench `clock` (`benches/clock.sp` with `benches/clock_post.py`) loads each line with the pins that it drives in the pipeline and prints `nonoverlap_ns`, `delay_ns`, `edge_ns` and `supply_ua`. `doc/clock.rst` gives the loads and the figures.
+
+| port | direction | description |
+|---|---|---|
+| CLK | in | 10 MHz, 50 % duty |
+| P1, P2 | out | early phases: P1 while CLK is high, P2 while it is low, never overlapping |
+| P1D, P2D | out | the delayed copies, each rising and falling after its early phase |
 | VDD, VSS | supply | |
 
 ## Guard-ring rule
