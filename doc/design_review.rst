@@ -543,7 +543,10 @@ at the end of a ``make test`` run, which prints that list.
      - The ``settle``, ``startup`` and ``loopgain`` benches drive the
        stage as an odd stage, sampling on early and delayed phase 1 while
        CLK is high and redistributing on delayed phase 2, with the code and
-       input changing at 75 ns, while the stage redistributes. Build step 7,
-       clock, bias and pipeline, will make the phases from CLK. The rule is
-       written into the open rows ``unbuilt:cell:dac_clock`` and
+       input changing at 75 ns, while the stage redistributes. ``dac_clock``
+       raises P1 and P1D while CLK is high and P2 and P2D while it is low,
+       and ``benches/clock_post.py`` looks for P1's and P1D's rising edges
+       between CLK's rise and fall of each period, so a generator with the
+       phases the other way round fails the ``clock`` bench with a missing
+       edge. The pipeline's code alignment stays written into the open row
        ``unbuilt:cell:dac_pipeline``.
