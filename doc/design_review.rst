@@ -548,5 +548,6 @@ at the end of a ``make test`` run, which prints that list.
        and ``benches/clock_post.py`` looks for P1's and P1D's rising edges
        between CLK's rise and fall of each period, so a generator with the
        phases the other way round fails the ``clock`` bench with a missing
-       edge. The pipeline's code alignment stays written into the open row
+       edge, which ``tests/test_clock_post.py`` checks on a record with
+       the phases exchanged. The pipeline's code alignment stays written into the open row
        ``unbuilt:cell:dac_pipeline``.

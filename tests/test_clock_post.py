@@ -215,3 +215,14 @@ def test_missing_edge_fails(tmp_path):
     code, text = post(SCRIPT, write_clock(tmp_path / "clock.dat", timings(period=(3, {"p1d_level": 0.45}))))
     print(text.strip())
     assert code != 0 and "P1D does not rise through 50% of VDD" in text and "period 3" in text
+
+
+def test_phase_one_on_clk_low_fails(tmp_path):
+    path = write_clock(tmp_path / "clock.dat", timings())
+    lines = path.read_text().splitlines()
+    swapped = {"p1": "p2", "p2": "p1", "p1d": "p2d", "p2d": "p1d"}
+    lines[0] = " ".join(swapped.get(name, name) for name in lines[0].split())
+    path.write_text("\n".join(lines) + "\n")
+    code, text = post(SCRIPT, path)
+    print(text.strip())
+    assert code != 0 and "does not" in text and "of VDD between" in text
