@@ -54,7 +54,7 @@ The top plate (`capm`, reached through `via3` from `met4`) is always the summing
 
 Every MOS cell sits in a closed p-tap ring tied to VSS, and its PMOS devices sit in an n-well inside a closed n-tap ring tied to VDD. A port is labelled on its `met1` spine where it has one, otherwise on its `met2` track, and VDD and VSS on their rings. The OTAs label their signal ports on their `met3` spines.
 
-In `signoff run signoff/dac.toml` on this version (2026-12-21), every drawn cell passes DRC, LVS and extraction. The areas are 1,650 um² (`cap_array`), 2,598 um² (`cap_array_hold`), 204 um² (`tgate`), 136 um² (`switch`), 121 um² (`inv`), 173 um² (`nand2`), 183 um² (`nor2`), 207 um² (`mirror`), 261 um² (`diff_pair`), 4,230 um² (`ota_fc`), 14,317 um² (`ota_hold`), 19,006 um² (`dac_stage`) and 27,267 um² inside its outer ring (`dac_hold`). `signoff` judges the stage's and the hold's rows on their extracted netlists.
+In `signoff run signoff/dac.toml` on this version (2026-12-21), every drawn cell passes DRC, LVS and extraction. The areas are 1,650 um² (`cap_array`), 2,598 um² (`cap_array_hold`), 204 um² (`tgate`), 136 um² (`switch`), 121 um² (`inv`), 173 um² (`nand2`), 183 um² (`nor2`), 207 um² (`mirror`), 261 um² (`diff_pair`), 4,230 um² (`ota_fc`), 14,317 um² (`ota_hold`), 19,006 um² (`dac_stage`), 27,350 um² (`dac_hold`) and 5,491 um² (`dac_clock`). `signoff` judges the stage's and the hold's rows on their extracted netlists.
 
 ## Describing an array
 
