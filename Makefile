@@ -5,7 +5,7 @@ PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 export PDK_ROOT ?= /opt/pdk
 
 SOURCES := $(shell find akims -name '*.py')
-CELLS := cap_array cap_array_hold tgate switch inv nand2 nor2 mirror diff_pair ota_fc ota_hold dac_stage dac_hold \
+CELLS := cap_array cap_array_hold tgate switch inv nand2 nor2 mirror diff_pair ota_fc ota_hold dac_stage dac_hold dac_bias \
 	sw_top sw_in sw_refp sw_refn sw_refm sw_fb sw_reset \
 	inv_code nor2_code nand2_code inv_select inv_clock inv_feedback
 VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/gds/$(cell).gds)

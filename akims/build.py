@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 from akims.blocks.ota import ota_fc, ota_hold
-from akims.blocks import hold, stage
+from akims.blocks import bias, hold, stage
 from akims.circuit import netlist
 from akims.layout.writer import write_gds
 from akims.primitives.cap_array import cap_array, cap_array_hold
@@ -27,6 +27,7 @@ CELLS = {
     "ota_hold": ota_hold,
     "dac_stage": stage.dac_stage,
     "dac_hold": hold.dac_hold,
+    "dac_bias": bias.dac_bias,
 }
 
 # Switches and gates of the stage, at the sizes it uses

@@ -48,6 +48,7 @@ The sizing script uses the standard library only. numpy, which the behavioural m
 | `inv_code`, `nor2_code`, `nand2_code`, `inv_select`, `inv_clock`, `inv_feedback` | the stage's gates, sized copies of `inv`, `nor2` and `nand2` | as the gate |
 | `dac_hold` | the Nicollini hold that closes the pipeline, drawn from `cap_array_hold`, `ota_hold`, twelve switches and two inverters placed as instances (see below) | see the hold port table |
 | `dac_stage` | the differential 2-C stage, drawn from `cap_array`, `ota_fc`, fifteen switches and thirteen gates placed as instances (see below) | see the stage port table |
+| `dac_bias` | the bias distribution, nine cascoded PMOS sources of 10 uA mirrored from 10 uA into IIN (see below) | see the bias port table |
 
 The top plate (`capm`, reached through `via3` from `met4`) is always the summing-node side, and the bottom plate is `met3`. Dummies have both plates tied to VSS, and a p-tap guard ring around each array is tied to VSS. Top-plate straps and their ports are on `met4`, bottom-plate straps and their ports on `met2`, and VSS is labelled on the guard ring's `met1`.
 
@@ -162,6 +163,18 @@ The switches are sized from tables of on-resistance against the voltage they pas
 | IBIAS | in | 10 uA into the pin |
 | VDD, VSS | supply | |
 
+## Bias distribution
+
+`dac_bias` (`akims/blocks/bias.py`) feeds the IBIAS pins of the eight stages and the hold. You sink 10 uA into IIN, where it meets an NMOS diode as it does at a stage's IBIAS pin, and each of OUT1 to OUT9 sources 10 uA from VDD into the pin that it feeds. The NMOS sinks copy IIN into a reference branch and into the VBPC diode, and every output is a PMOS source under a PMOS cascode, mirrored from the reference branch. The reference sink and the input diode have NMOS cascodes of their own, biased from VBPC, so the outputs hold their current while VDD ripples. The sinks and the PMOS sources are each placed as a cross of two rows with a one-finger dummy at each end, with the PMOS in an n-tap ring tied to VDD and the whole cell in a p-tap ring tied to VSS. The outputs are labelled on their `met2` tracks.
+
+| port | direction | description |
+|---|---|---|
+| IIN | in | 10 uA into the pin, about 0.70 V at tt |
+| OUT1 to OUT9 | out | 10 uA each out of the pin into a stage's or the hold's IBIAS pin (0.6 V to 0.8 V) |
+| VDD, VSS | supply | 1.8 V and ground |
+
+The `bias` bench (`benches/bias.sp`) loads each output with a copy of the stage's IBIAS diode and prints `mirror_error_pct` and `supply_sensitivity_pct_per_v`. No row of the specification is judged on it. `doc/clock.rst` gives the sizes, the layout and the figures of every corner and crossing.
+
 ## Guard-ring rule
 
 `make check-rings` runs `python3 -m akims.checks.guard_ring` on every built cell. For every placement of a cell of role `ota` or `cap_array`, it requires a closed ring of tap, with no gap, whose hole holds every device of that placement and no device of any other cell. Devices in the region's own sub-cells count as its own. The CMFB array inside `ota_fc` is therefore part of the OTA region, and as a `cap_array` region in its own right it needs a ring that keeps out the OTA's transistors. The ring must be connected through `licon`, `li1`, `mcon` and the metal stack to a supply port labelled in the top cell. A ring drawn around a whole stage never counts for the array or the OTA inside it, because it also holds the switches and gates, so you must give every region its own ring.
@@ -198,7 +211,7 @@ Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, ad
 | `akims/tiler.py` | MIM and MOS patterns and their checks |
 | `akims/placement/` | the placers: MIM units and their straps (`straps.py`), MOS rows and their tracks (`mos_rows.py`), and MOS rows side by side in bands (`mos_bands.py`) |
 | `akims/primitives/` | the capacitor arrays (`cap_array.py`), the transmission gate, driverless switch, mirror and differential pair (`mos_cells.py`), and the logic gates (`gates.py`) |
-| `akims/blocks/` | the OTAs (`ota.py`) and their generated designs (`designs/`), and the 2-C stage (`stage.py`) |
+| `akims/blocks/` | the OTAs (`ota.py`) and their generated designs (`designs/`), the 2-C stage (`stage.py`), the hold (`hold.py`) and the bias distribution (`bias.py`) |
 | `akims/sizing/` | gm/Id tables (`gmid.py`, generated tables in `tables/`), the OTA sizing script (`ota.py`) and the switch on-resistance tables (`switch.py`, generated tables in `tables/switch/`) |
 | `akims/checks/guard_ring.py` | the closed guard-ring rule |
 | `akims/measure.py` | ngspice runs for the tests and the sizing script |
