@@ -35,6 +35,9 @@ test: all test-packages
 	signoff sim signoff/dac.toml ota
 	signoff sim signoff/dac.toml ota_hold --schematic
 	signoff sim signoff/dac.toml ota_hold
+	@echo "Clock and bias figures on the extracted netlists (no row uses these benches, so signoff run leaves them out):"
+	signoff sim signoff/dac.toml clock
+	signoff sim signoff/dac.toml bias
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 

@@ -11,9 +11,10 @@ plan and the specification, in which nothing was simulated. The AKIMS
 architecture carries the fix for each of findings 1 to 30, and this table
 carries the rule for each of R1 to R3.
 
-The project is in build step 6 of the AKIMS architecture (section Build
-order), with the stage and the hold drawn and signed off in DRC, LVS and
-extraction. It contains
+The project is in build step 7 of the AKIMS architecture (section Build
+order), with the stage, the hold, the clock generator and the bias
+distribution drawn and signed off in DRC, LVS and extraction, and the
+pipeline not yet built. It contains
 the circuit model, the netlister, the layout writer, the tiler with MIM and
 MOS patterns, the MIM unit arrays ``cap_array`` and ``cap_array_hold``, the
 MOS device, the transmission gate ``tgate``, the driverless ``switch``, the
@@ -61,11 +62,14 @@ at the end of a ``make test`` run, which prints that list.
      - The redistribution switches run on the delayed phase PRD, which is
        the next stage's PSD, so the next stage's top plate opens first. The
        hold's transfer switches run on the delayed phase in the same way.
-     - Build step 7, clock, bias and pipeline. A ``dac_clock`` figure will
-       give the phase order at every corner. Build step 9, INL and
+     - ``dac_clock`` makes each delayed phase from a tap on the delay
+       line after its early phase, and the ``clock`` bench's ``delay_ns``
+       gives the least lag of a delayed phase behind its early phase: 0.87
+       ns to 1.54 ns on the extracted generator at the five corners and
+       three crossings (clock report, 2026-12-21), so a stage's PRD falls
+       after the next stage's PS everywhere. Build step 9, INL and
        mid-scale benches, will add the ``model_agreement`` row of the
-       ``midscale`` bench. Open as ``unbuilt:cell:dac_clock`` and
-       ``dac:spec:model_agreement``.
+       ``midscale`` bench. Open as ``dac:spec:model_agreement``.
    * - 3, OTA gain bench open-loop in common mode
      - With the CMFB control node held through an inductor, the output
        common mode has a gain of about 1,000 from that node, and 1 mV of
