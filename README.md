@@ -10,7 +10,7 @@ On a fresh machine, from a clone of this repository:
 
 ```
 make          # installs missing Python packages and builds every view into build/
-make test     # builds, runs pytest and the guard-ring rule, runs signoff on signoff/dac.toml, prints signoff/pending
+make test     # builds, runs pytest and the guard-ring rule, runs signoff on signoff/dac.toml, prints the ota, clock and bias bench figures and signoff/pending
 ```
 
 `bash .ci/run` does what CI does. It installs what it uses, names any missing tool, and calls `make test`.
