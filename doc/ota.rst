@@ -335,8 +335,10 @@ Tap bars run between neighbouring bands of one kind, and beside the hole they
 stop short of it. Without them, Magic found diffusion more than 15 um from a
 tap in the middle of the rows (LU.2 and LU.3). Each bar stops 0.27 um short of
 its ring and is tied to it in li1, so the ring keeps one hole around every
-device, as the guard-ring rule requires. A p-tap ring tied to VSS closes
-around the whole OTA.
+device, as the guard-ring rule requires. The bar's implant runs on under the
+li1 to the ring, and at the end beside the hole it overlaps the tap by
+0.125 um (psd.5b), which ``make check-implants`` checks. A p-tap ring tied to
+VSS closes around the whole OTA.
 
 Ports
 ~~~~~

@@ -670,7 +670,8 @@ def draw_bands(cell, plan, supplies):
         li_low = outer[0] if x0 == outer[0] + inset else x0
         li_high = outer[2] if x1 == outer[2] - inset else x1
         cell.add_shape("li1", (li_low, low, li_high, low + rules.bar), net)
-        cell.add_shape(implant, (li_low, bar[1] - _um(enclosure), li_high, bar[3] + _um(enclosure)))
+        margin = _um(enclosure)
+        cell.add_shape(implant, (min(li_low, x0 - margin), bar[1] - margin, max(li_high, x1 + margin), bar[3] + margin))
         licon = (_um("licon.1"), _um("licon.2") + 30, _um("licon.7"))
         for box in cuts(bar, *licon):
             cell.add_shape("licon", box, net)

@@ -10,7 +10,7 @@ On a fresh machine, from a clone of this repository:
 
 ```
 make          # installs missing Python packages and builds every view into build/
-make test     # builds, runs pytest and the guard-ring rule, runs signoff on signoff/dac.toml, prints the ota, clock and bias bench figures and signoff/pending
+make test     # builds, runs pytest, the guard-ring rule and the implant rule, runs signoff on signoff/dac.toml, prints the ota, clock and bias bench figures and signoff/pending
 ```
 
 `bash .ci/run` does what CI does. It installs what it uses, names any missing tool, and calls `make test`.
@@ -130,7 +130,7 @@ make sizing    # sizes both OTAs, writes their designs and prints one row per co
 
 The sizing script refuses a design in which any transistor has less than 50 mV between VDS and VDSAT at any corner with the outputs at 0.5 V and 1.3 V, and it names the device and the corner. It sets VCMI from the corner or crossing that leaves the tail least room, which is ss at -40 °C and 1.62 V, and refuses a design whose tail or input pair has less than 50 mV there. It sizes the sinks at tt until they need CMC at the sinks' bias level, because the switched-capacitor CMFB settles with CMC less that level equal to the output common-mode error. It sizes the CMFB switches so that each path of two switches and the refresh capacitor has a time constant of at most a fifth of the 48 ns phase at every corner and crossing. `doc/ota.rst` gives the decisions, the sizes and the figures. The `ota` bench (`benches/ota.sp`) measures the open-loop gain of `ota_fc` with its CMFB capacitors in place, with the outputs at 0.9 V (`gain_db`) and at the swing ends (`gain_swing_db`), the unity-gain frequency into 0.35 pF per output (`gbw_mhz`), and the output common-mode error at DC (`cm_error_mv`). `signoff` judges the `ota_gain` row on the extracted `ota_fc`. The bench also prints the supply current (`supply_ua`) and the capacitance balance of the layout, `input_balance_ff` (INP less INN) and `output_balance_ff` (OUTP less OUTN), each from the current that 1 V at 1 MHz drives into the node. `benches/ota_hold.sp` prints the same figures for `ota_hold` with 1 pF per output, and no row uses them. `make test` prints both benches on the schematic and on the extracted netlists after `signoff run`.
 
-The layout is drawn from the same description as the schematic. `akims/blocks/ota.py` cuts the rows of units into segments and places them side by side in bands with `akims.placement.mos_bands`, which adds the devices in their netlist order, and the schematic netlist does not depend on the floor plan. From the bottom, three PMOS bands in one n-well inside an n-tap ring hold the input pair's lower row (`MINP1 MINN1`) between the VBP diode, the VBNC source and the PMOS sources (with the VBPC diode at the right end), the pair's upper row (`MINN2 MINP2`) between the PMOS cascodes, and the tail between the halves of the CMFB switch pfets. Above them run the sinks, and then, on both sides of a hole in which the CMFB capacitors sit in their common-centroid array (`CCP CSN` over `CSP CCN`, with its own p-tap ring), the NMOS cascodes, the CMFB switch nfets and the NMOS bias devices. Every matched row has a one-finger dummy at each end, and the P half of every matched pair is on the left, mirrored by the N half on the right. Each band has met2 tracks below and above its devices, and tracks whose spans do not meet share a height. Every spine runs on met3 over the bands. TAIL runs on the axis with INN left of it and INP right, and the inputs run down to the bottom edge (labels at x = -0.8 um and 0.8 um, y = -2.71 um in `ota_fc`) for the stage's capacitors below the OTA. CMC, the outputs, the CMFB nets, the fold nodes, the PMOS sources and the bias nets run from the edges of the hole outward, with the P nets on the left, because INN's device drains into FOLDP. The clocks and VCM run over the outer ends of the bands on both sides, clear of the sinks. CMC's strap in the CMFB array runs beside a VSS shield strap instead of CSPT's, and the extracted coupling from CMC to P1, P2, P1B, P2B, CSPT and CSNT together fell from 12.5 fF to 1.65 fF in `ota_fc`. Tap bars run between neighbouring bands of one kind, tied to their ring in li1, because a tall block would otherwise leave diffusion more than 15 um from a tap (LU.2 and LU.3), and beside the hole they stop short of it. A p-tap ring tied to VSS closes around the whole OTA, and the cell records the role `ota`, so the guard-ring rule checks it. `ota_fc` is 57.00 um x 74.21 um (4,230 um², from 9,111 um²) and `ota_hold` 167.90 um x 85.27 um (14,317 um², from 24,614 um²). The OTA report (section Layout) shows both layouts and lists where every port sits.
+The layout is drawn from the same description as the schematic. `akims/blocks/ota.py` cuts the rows of units into segments and places them side by side in bands with `akims.placement.mos_bands`, which adds the devices in their netlist order, and the schematic netlist does not depend on the floor plan. From the bottom, three PMOS bands in one n-well inside an n-tap ring hold the input pair's lower row (`MINP1 MINN1`) between the VBP diode, the VBNC source and the PMOS sources (with the VBPC diode at the right end), the pair's upper row (`MINN2 MINP2`) between the PMOS cascodes, and the tail between the halves of the CMFB switch pfets. Above them run the sinks, and then, on both sides of a hole in which the CMFB capacitors sit in their common-centroid array (`CCP CSN` over `CSP CCN`, with its own p-tap ring), the NMOS cascodes, the CMFB switch nfets and the NMOS bias devices. Every matched row has a one-finger dummy at each end, and the P half of every matched pair is on the left, mirrored by the N half on the right. Each band has met2 tracks below and above its devices, and tracks whose spans do not meet share a height. Every spine runs on met3 over the bands. TAIL runs on the axis with INN left of it and INP right, and the inputs run down to the bottom edge (labels at x = -0.8 um and 0.8 um, y = -2.71 um in `ota_fc`) for the stage's capacitors below the OTA. CMC, the outputs, the CMFB nets, the fold nodes, the PMOS sources and the bias nets run from the edges of the hole outward, with the P nets on the left, because INN's device drains into FOLDP. The clocks and VCM run over the outer ends of the bands on both sides, clear of the sinks. CMC's strap in the CMFB array runs beside a VSS shield strap instead of CSPT's, and the extracted coupling from CMC to P1, P2, P1B, P2B, CSPT and CSNT together fell from 12.5 fF to 1.65 fF in `ota_fc`. Tap bars run between neighbouring bands of one kind, tied to their ring in li1, because a tall block would otherwise leave diffusion more than 15 um from a tap (LU.2 and LU.3), and beside the hole they stop short of it, with their implant 0.125 um past the tap's end. A p-tap ring tied to VSS closes around the whole OTA, and the cell records the role `ota`, so the guard-ring rule checks it. `ota_fc` is 57.00 um x 74.21 um (4,230 um², from 9,111 um²) and `ota_hold` 167.90 um x 85.27 um (14,317 um², from 24,614 um²). The OTA report (section Layout) shows both layouts and lists where every port sits.
 
 ## The 2-C stage
 
@@ -202,6 +202,10 @@ A device is an instance of a leaf cell that the description does not name, which
 
 Extraction cannot see coupling from digital logic, so this rule is a geometry check.
 
+## Implant rule
+
+`make check-implants` runs `python3 -m akims.checks.implants` on every built cell, because the kit's KLayout deck has no rule for the enclosure of diffusion and tap by psdm and nsdm, and Magic reads psdm and nsdm only to type the diffusion and tap under them, so neither DRC run of `signoff` judges the drawn implants. It flattens the cell and requires psdm and nsdm to enclose every diffusion (psd.5a, nsd.5a) and every tap (psd.5b, nsd.5b) of their own implant by 0.125 um, except along an edge that butts diffusion or tap of the other implant. It also fails a cell with diffusion or tap under neither implant, a cell with no diffusion or tap at all, and a GDS that is missing, unreadable or without the named cell. Each failing rule prints one line with the count of short edges and the centres of the first three, in um in the cell's frame.
+
 ## Planted faults
 
 Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, added with the part that it tests. `signoff` applies its patch to a copy of the project, rebuilds, and requires the named check to fail. The faults that are not built yet stay in `signoff/pending`.
@@ -226,6 +230,7 @@ Each fault of the specification is a `[[fault]]` entry in `signoff/dac.toml`, ad
 | `akims/blocks/` | the OTAs (`ota.py`) and their generated designs (`designs/`), the 2-C stage (`stage.py`), the hold (`hold.py`) and the bias distribution (`bias.py`) |
 | `akims/sizing/` | gm/Id tables (`gmid.py`, generated tables in `tables/`), the OTA sizing script (`ota.py`) and the switch on-resistance tables (`switch.py`, generated tables in `tables/switch/`) |
 | `akims/checks/guard_ring.py` | the closed guard-ring rule |
+| `akims/checks/implants.py` | the implant enclosure rule |
 | `akims/measure.py` | ngspice runs for the tests and the sizing script |
 | `benches/` | `signoff` testbenches and their post scripts, and the `loopgain` and `balance` commands |
 | `signoff/` | `dac.toml`, the locked `dac.limits.toml`, `pending`, and the configurations run outside CI (`dac_crossings.toml`, `dac_studies.toml`) |
