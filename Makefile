@@ -12,7 +12,7 @@ CELLS := cap_array cap_array_hold tgate switch inv nand2 nor2 mirror diff_pair o
 VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/gds/$(cell).gds)
 DESIGNS := $(wildcard akims/blocks/designs/*.toml)
 
-.PHONY: all packages test-packages test check-rings signoff tables sizing switches clean
+.PHONY: all packages test-packages test check-rings check-implants signoff tables sizing switches clean
 
 all: packages $(VIEWS)
 
@@ -29,6 +29,7 @@ $(VIEWS) &: $(SOURCES) $(DESIGNS)
 test: all test-packages
 	$(PYTHON) -m pytest -v -s tests
 	$(MAKE) check-rings
+	$(MAKE) check-implants
 	signoff run signoff/dac.toml
 	@echo "OTA bench figures on the schematic and on the extracted netlists:"
 	signoff sim signoff/dac.toml ota --schematic
@@ -44,6 +45,10 @@ test: all test-packages
 # Check the guard ring of every ota and cap_array region
 check-rings: all
 	$(PYTHON) -m akims.checks.guard_ring --build build $(CELLS)
+
+# Check the psdm and nsdm enclosure of every diffusion and tap, which signoff's decks leave out
+check-implants: all
+	$(PYTHON) -m akims.checks.implants --build build $(CELLS)
 
 signoff: all
 	signoff run signoff/dac.toml
