@@ -3,9 +3,10 @@
 import argparse
 import pathlib
 import sys
-from dataclasses import dataclass
 
 import klayout.db as db
+
+from akims.checks.guard_ring import Finding
 
 # Layer numbers and the enclosure are kept here rather than taken from akims.tech, because a rule that shares the writer's table would share its mistakes
 LAYERS = {
@@ -25,16 +26,6 @@ RULES = [
     ("nsd.5b", "tap", "nsdm", "tap"),
 ]
 SHOWN = 3
-
-
-@dataclass
-class Finding:
-    place: str
-    passed: bool
-    text: str
-
-    def line(self):
-        return f"{self.place}: {'PASS' if self.passed else 'FAIL'} {self.text}"
 
 
 def read_layers(layout, top):
